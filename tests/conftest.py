@@ -1,0 +1,11 @@
+# ==============================================================================
+# conftest.py   shared pytest set-up
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+os.environ.setdefault("PDK", "ihp-sg13g2")

@@ -1,0 +1,89 @@
+# ==============================================================================
+# review_sim.py   ngspice runs for the review cases
+# ==============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def parse_figures(text, names):
+    """Read every `name = value` line, then demand each of names."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError(f"unparsed result line: {line!r}") from None
+        if not math.isfinite(number):
+            raise SimulationError(f"result is not a finite number: {line!r}")
+        if name in figures:
+            raise SimulationError(f"figure {name} printed twice")
+        figures[name] = number
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"missing figure(s): {', '.join(missing)}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def kit_spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"no kit .spiceinit at {path}")
+    return path
+
+
+def run_deck(deck, folder, includes=(), names=()):
+    """Run deck in folder beside its includes and return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in (Path(deck), *map(Path, includes)):
+        if not source.is_file():
+            raise SimulationError(f"missing input file {source}")
+        shutil.copy(source, folder / source.name)
+    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
+
+    # One thread per run, so that parallel workers do not oversubscribe
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", Path(deck).name],
+            cwd=folder, env=environment, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"cannot start ngspice ({error})") from None
+
+    log = folder / (Path(deck).stem + ".log")
+    log.write_text(result.stdout + "\n" + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
+        if ERROR.search(line):
+            raise SimulationError(f"ngspice error: {line.strip()!r}, see {log}")
+    return parse_figures(result.stdout, names)

@@ -1,0 +1,60 @@
+# lanbiquadsizer
+
+lanbiquadsizer is a Python 3.11 sizing tool for continuous-time MOS-C biquads
+on IHP SG13G2. It turns a filter target (f0, Q, swing, dynamic range, supply
+current) into device sizes, netlists, layouts and hand-over views. It is proved
+on one block, a fully differential MOS-C Tow-Thomas bandpass at f0 = 1 MHz and
+Q = 10, built from sg13_hv_nmos Czarnul quads, cap_cmim capacitors and two fully
+differential two-stage Miller op-amps.
+
+The first release holds the two quad cells (`czarnul_quad_f0`,
+`czarnul_quad_q`), their schematics and layouts, the Tow-Thomas equations and
+an own guard-ring check. The sizer, the op-amp and the biquad top cell are not
+built yet. Every open item stands in signoff/pending.
+
+## 1 Commands
+
+On a fresh machine, from the repository root:
+
+| Command | Does |
+|---|---|
+| `make` | builds the design point from design/biquad.toml, the cell netlists (cells/) and the layouts (build/gds/) |
+| `make test` | the same build, then pytest and `signoff run signoff/biquad.toml` |
+
+`make setup` installs the Python packages of requirements.txt into
+`python3.11`. `make lock` copies the locked specification from the shared
+folder beside the project. `.ci/run` is the CI entry and runs both.
+
+## 2 Sign-off
+
+The project needs the `signoff` command. It runs the kit's DRC deck, LVS with
+Magic and netgen, extraction, the specification benches and the planted faults.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in signoff/pending, which CI prints.
+
+## 3 Requirements
+
+The flow uses these tools, all present on the project's machines:
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with klayout, numpy, pytest | the package, layouts, tests |
+| IHP SG13G2 kit in $PDK_ROOT | models, PCells, DRC deck |
+| ngspice | simulations |
+| Magic, netgen | LVS and extraction, through signoff |
+| signoff | sign-off |
+
+The Makefile sets PDK=ihp-sg13g2 and points ngspice runs at the kit's
+.spiceinit. Hdl21 is planned for the netlist generators and is not installed
+yet; the plain SPICE writer in lanbiquad/netlist.py writes the netlists.
+
+## 4 Repository
+
+| Path | Holds |
+|---|---|
+| lanbiquad/ | the package: equations, design point, netlist writer, layout, checks |
+| design/biquad.toml | the filter target and the provisional quad sizes |
+| cells/ | generated schematics (committed, written by lanbiquad.netlist) |
+| signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
+| doc/ | design review table, flow, hand sizes, second review |
+| tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
