@@ -12,7 +12,88 @@ admits no new ``lanbiquad:review:`` rows (``signoff lock`` fails on one), so an
 open finding is carried by the existing row of the part that must close it,
 and that row's reason names the finding where the part is not built yet.
 
-====.. list-table::
+========  =======================================  ===========================================  ========  ===========================================
+Finding   Subject                                  Closing test or run                          State     Open under
+========  =======================================  ===========================================  ========  ===========================================
+DR-1      tuning search, sign change below VC2     tune bench at ff with a logged VTUNE sweep,  open      biquad:spec:f0, lanbiquad:sizer:quads
+                                                   a growing 50 us transient at VTUNE = 2.0 V,
+                                                   a unit test of the search on a V-shaped map
+DR-2      op-amps drive F*G                        sizer test of the load current against a     open      lanbiquad:sizer:opamp, biquad:spec:idd
+                                                   quad operating point at 0.25 V peak; idd
+                                                   of the op bench at all corners
+DR-3      fixed bias spreads the Q ratio           predicted Q ratio against simulated, tt,     open      lanbiquad:sizer:prediction
+                                                   ss, ff, within 3 %
+DR-4      G4 = G1 turns pre-distortion into gain   sizer test of 0 +- 0.1 dB; gain_db of the    open      lanbiquad:sizer:quads, biquad:spec:gain
+                                                   tune bench
+DR-5      K' depends on width                      both quads from one unit                     partly    lanbiquad:sizer:quads
+                                                   (tests/test_netlist.py); G_f0/G_q of the
+                                                   netlists is 10.000 against a unit ratio of
+                                                   10 at tt, ss, ff and both VC1 points
+                                                   (tests/test_quad_ratio.py passes at
+                                                   221ec83, section 1.1); the extracted ratio
+                                                   waits for the quad bench of issue 3
+DR-6      no loop-gain probe inside the extracted  splice unit tests and one comparison with a  open      biquad:spec:pm, biquad:spec:pm_cm
+          biquad                                   single-pole macro
+DR-7      a swapped gate pair is no THD fault      signoff sim of the thd bench on the patched  open      lanbiquad:faults:czarnul_gate_asymmetric
+                                                   copy, then the [[fault]]
+DR-8      a fault before its row passes fails CI   the faults check in CI                       partly    biquad:faults:q_quad_half_width
+DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    every issue that adds a bench reruns it
+DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      open      lanbiquad:sizer:capacitors, biquad:spec:dr
+                                                   orders; noise bench at three corners
+DR-11     THD margin is thin                       quad HD3 at three corners against the        open      lanbiquad:sizer:quads, biquad:spec:thd
+                                                   sizer's table; thd bench margin
+========  =======================================  ===========================================  ========  ===========================================
+
+DR-8 is closed for q_quad_half_width: the fault is a [[fault]] of
+signoff/biquad.toml and stays pending while row q has no bench. The pending
+row of czarnul_gate_asymmetric was dropped, because signoff fails a pending
+row under which nothing fails and the fault's part, one G3 quad of the biquad,
+is not drawn yet. That fault can therefore be added only once row thd passes.
+
+1.1 Quad ratio of the netlists
+------------------------------
+
+DR-5 is closed for the netlists and stays open for the layout. The ratio test
+places czarnul_quad_f0 and czarnul_quad_q side by side with the same bias
+(VCM = 0.75 V, VC2 = 2.05 V) and sets VC1 to VC2 + 0.5 V and then to
+VC2 + 1.0 V. Each quad is driven by a 1 V differential AC source at INP and INN
+while OUTP and OUTN are held at VCM, and the differential output current gives
+its conductance. The unit-count ratio of the design point is 10, from 10
+parallel units per device in the f0 quad against 2 parallel strings of 2 units
+in the Q quad. The limit is 1 %.
+
+The conductances at each corner are listed below.
+
+======  ===========  =========  ===========  ===========  ========
+Corner  Temperature  VC1 - VC2  G_f0         G_q          G_f0/G_q
+======  ===========  =========  ===========  ===========  ========
+tt      27 C         0.5 V      260.840 uS   26.0840 uS   10.000
+tt      27 C         1.0 V      490.094 uS   49.0094 uS   10.000
+ss      85 C         0.5 V      182.609 uS   18.2609 uS   10.000
+ss      85 C         1.0 V      341.890 uS   34.1890 uS   10.000
+ff      -40 C        0.5 V      414.971 uS   41.4971 uS   10.000
+ff      -40 C        1.0 V      795.965 uS   79.5965 uS   10.000
+======  ===========  =========  ===========  ===========  ========
+
+The ratio equals 10 to the seven digits that ngspice prints. No unit carries DC
+current at this operating point, so each unit sits at exactly the bias of its
+counterpart in the other quad, and two units in series give exactly half the
+conductance of one. The test therefore checks the unit counts and the wiring
+of the netlists. It does not cover large-signal operation or the extracted
+quads, whose ratio is left to the quad bench of issue 3. The figures come from
+``PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk python3.11 -m pytest -q
+tests/test_quad_ratio.py`` (25 passed) at commit 221ec83.
+
+2 Cases of the second review
+============================
+
+Cases from a second review of the plan found three more faults. The table
+below gives each case, the shortest simulation that shows it, the result, its
+state and the pending row that carries it. Section numbers are those of the
+lanbiquadsizer architecture. The reasons of the pending rows name these cases
+as review cases 7.1 to 7.3.
+
+.. list-table::
    :header-rows: 1
    :widths: 5 24 26 29 9 12
 
@@ -76,6 +157,6 @@ ff      3.82   100   5.448        5.447           8.201
 
 The figures of cases 1 and 3 come from
 ``PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk python3.11 -m pytest -q
-tests/test_review_cases.py -rxX`` (24 passed, 1 xfailed) at commit 4340590.
+tests/test_review_cases.py -rxX`` (24 passed, 1 xfailed) at commit 221ec83.
 The values were printed by running the same decks through the same helper.
 No bench of case 2 was run, because none exists.

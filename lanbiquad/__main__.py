@@ -43,7 +43,7 @@ def main(argv=None):
         elif args.command == "check-rings":
             from lanbiquad.checks import guard_ring
             return guard_ring.main(args.gds)
-    except design.DesignError as error:
+    except (design.DesignError, RuntimeError) as error:
         print(f"lanbiquad: {error}", file=sys.stderr)
         return 2
     return 0

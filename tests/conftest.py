@@ -8,4 +8,5 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-os.environ.setdefault("PDK", "ihp-sg13g2")
+os.environ["PDK"] = "ihp-sg13g2"
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")

@@ -13,6 +13,9 @@ KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
+# a hung run fails, it is never a pass; each deck here takes under a second
+TIMEOUT = 300
+
 
 class SimulationError(RuntimeError):
     pass
@@ -75,9 +78,11 @@ def run_deck(deck, folder, includes=(), names=()):
     try:
         result = subprocess.run(
             ["ngspice", "-b", Path(deck).name],
-            cwd=folder, env=environment, capture_output=True, text=True)
+            cwd=folder, env=environment, capture_output=True, text=True, timeout=TIMEOUT)
     except OSError as error:
         raise SimulationError(f"cannot start ngspice ({error})") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish {Path(deck).name} in {TIMEOUT} s") from None
 
     log = folder / (Path(deck).stem + ".log")
     log.write_text(result.stdout + "\n" + result.stderr)

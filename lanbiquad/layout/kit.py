@@ -52,9 +52,10 @@ def kit_root():
 
 def load_library():
     """Register the kit's PCell library in this interpreter, once."""
+    root = kit_root()
     if LIBRARY in db.Library.library_names():
         return
-    python = kit_root() / "libs.tech" / "klayout" / "python"
+    python = root / "libs.tech" / "klayout" / "python"
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if not folder.is_dir():
             raise KitError(f"kit PCell folder missing: {folder}")
