@@ -136,3 +136,15 @@ def test_runner_ngspice_error_fails(tmp_path):
         ".control\nop\nlet x = nothere + 1\nprint x\n.endc\n.end\n")
     with pytest.raises(SimulationError, match="error"):
         run_deck(deck, tmp_path / "run", (), ("x",))
+
+
+def test_runner_time_out_fails(tmp_path, monkeypatch):
+    import review_sim
+
+    monkeypatch.setattr(review_sim, "TIMEOUT", 0.05)
+    deck = tmp_path / "slow.sp"
+    deck.write_text(
+        "* slow deck\nV1 a 0 sin(0 1 1meg)\nR1 a b 1k\nC1 b 0 1n\n"
+        ".control\ntran 1n 100m\nlet x = 1\nprint x\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="did not finish"):
+        run_deck(deck, tmp_path / "run", (), ("x",))

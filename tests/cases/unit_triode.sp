@@ -1,6 +1,9 @@
-* unit_triode.sp   triode conductance of the quad unit, hand sizes
-* Run from a folder holding the kit's .spiceinit, with CORNER and TEMP edited:
-*   ngspice -b unit_triode.sp
+* quad unit in triode, tt corner
+* ==============================================================================
+* unit_triode.sp   triode conductance of the quad unit
+* ==============================================================================
+* Run from a folder holding the kit's .spiceinit; other corners in edited copies.
+
 .lib cornerMOShv.lib mos_tt
 .option temp=27
 

@@ -7,9 +7,9 @@ on one block, a fully differential MOS-C Tow-Thomas bandpass at f0 = 1 MHz and
 Q = 10, built from sg13_hv_nmos Czarnul quads, cap_cmim capacitors and two fully
 differential two-stage Miller op-amps.
 
-The first release holds the two quad cells (`czarnul_quad_f0`,
-`czarnul_quad_q`), their schematics and layouts, the Tow-Thomas equations and
-an own guard-ring check. The sizer, the op-amp and the biquad top cell are not
+The project holds the two quad cells (`czarnul_quad_f0`, `czarnul_quad_q`),
+their schematics and layouts, the Tow-Thomas equations and an own guard-ring
+check. Both quads are clean in DRC and LVS and are extracted by signoff. The sizer, the op-amp and the biquad top cell are not
 built yet. Every open item stands in signoff/pending.
 
 ## 1 Commands
@@ -23,7 +23,8 @@ On a fresh machine, from the repository root:
 
 `make setup` installs the Python packages of requirements.txt into
 `python3.11`. `make lock` copies the locked specification from the shared
-folder beside the project. `.ci/run` is the CI entry and runs both.
+folder beside the project. `make check-rings` runs the own guard-ring check on
+the built layouts. `.ci/run` is the CI entry and runs both commands.
 
 ## 2 Sign-off
 
@@ -56,5 +57,5 @@ yet; the plain SPICE writer in lanbiquad/netlist.py writes the netlists.
 | design/biquad.toml | the filter target and the provisional quad sizes |
 | cells/ | generated schematics (committed, written by lanbiquad.netlist) |
 | signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
-| doc/ | design review table, flow, hand sizes, second review |
+| doc/ | design review table (both reviews), flow and step times, hand sizes |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
