@@ -9,8 +9,9 @@ The design review of the biquad plan found eleven faults (DR-1 to DR-11). Each
 row below names the test or run that closes the finding, its state, and the
 row of signoff/pending under which it stays open. The locked pending list
 admits no new ``lanbiquad:review:`` rows (``signoff lock`` fails on one), so an
-open finding is carried by the existing row of the part that must close it,
-and that row's reason names the finding where the part is not built yet.
+open finding is carried by the existing row of the part that must close it.
+The reasons of the sizer rows, of the czarnul_gate_asymmetric row and of spec
+row pm name the findings that they carry.
 
 ========  =======================================  ===========================================  ========  ===========================================
 Finding   Subject                                  Closing test or run                          State     Open under
@@ -37,7 +38,7 @@ DR-6      no loop-gain probe inside the extracted  splice unit tests and one com
 DR-7      a swapped gate pair is no THD fault      signoff sim of the thd bench on the patched  open      lanbiquad:faults:czarnul_gate_asymmetric
                                                    copy, then the [[fault]]
 DR-8      a fault before its row passes fails CI   the faults check in CI                       partly    biquad:faults:q_quad_half_width
-DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    every issue that adds a bench reruns it
+DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    biquad:spec rows, whose benches add time
 DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      open      lanbiquad:sizer:capacitors, biquad:spec:dr
                                                    orders; noise bench at three corners
 DR-11     THD margin is thin                       quad HD3 at three corners against the        open      lanbiquad:sizer:quads, biquad:spec:thd
@@ -87,10 +88,10 @@ tests/test_quad_ratio.py`` (25 passed) at commit 221ec83.
 2 Cases of the second review
 ============================
 
-Cases from a second review of the plan found three more faults. The table
-below gives each case, the shortest simulation that shows it, the result, its
-state and the pending row that carries it. Section numbers are those of the
-lanbiquadsizer architecture. The reasons of the pending rows name these cases
+The second review of the plan, Cases from a second review of the plan,
+raised three cases. The table below gives each case, the shortest simulation
+that shows it, the result, its state and the pending row that carries it.
+Section numbers are those of the lanbiquadsizer architecture. The reasons of the pending rows name these cases
 as review cases 7.1 to 7.3.
 
 .. list-table::

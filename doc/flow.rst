@@ -1,0 +1,109 @@
+=====================================
+Flow
+=====================================
+
+1 Stages
+========
+
+The flow turns design/biquad.toml into the cell netlists and layouts and then
+judges them. Every stage is a Makefile target, and ``make`` runs the first
+three. The stages that exist so far are listed in the table below.
+
+=========  ======================  ================================  =========================================
+Stage      Target                  Reads                             Writes
+=========  ======================  ================================  =========================================
+Point      ``make point``          design/biquad.toml                build/design/biquad.json
+Netlists   ``make netlists``       design point                      cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice
+Layout     ``make layout``         design point, kit PCells          build/gds/czarnul_quad_f0.gds, build/gds/czarnul_quad_q.gds
+Rings      ``make check-rings``    built GDS                         verdict per cell, exit 1 on a fault
+Tests      ``make pytest``         package, tests/cases, cells       pytest report
+Sign-off   ``make signoff``        signoff/biquad.toml, cells, GDS   build/signoff/biquad/report.json
+=========  ======================  ================================  =========================================
+
+``make test`` runs Tests and then Sign-off. The netlists are committed and are
+written again by every build, and a test compares the committed files with the
+writer's output. No GDS is committed.
+
+Until the sizer exists, the design point copies the provisional hand sizes of
+design/biquad.toml, whose derivation is given in the note on provisional quad
+sizes.
+
+2 Quad layout
+=============
+
+Both quads are drawn by lanbiquad/layout/quad.py from one unit transistor, the
+kit's nmosHV PCell at the unit size of the design point, kept in the GDS as a
+plain cell. The connectivity comes from the same device list that writes the
+netlist, so the layout and the schematic cannot disagree on which unit belongs
+to which branch.
+
+The units stand in two rows. Row 1 holds the strings of branches A, B, C and D
+in that order, repeated. Row 2 holds the remaining strings in the order D, C,
+B, A, is mirrored about the channel between the rows and is shifted by half a
+unit pitch, so that the Metal1 straps of the two rows never meet. Every branch
+then has the same centroid in both axes. The units of a series string sit
+side by side and are joined by a Metal1 jumper. A dummy unit at each row end
+has its gate, source and drain tied to the guard ring.
+
+The channel between the rows carries the four signal buses in Metal2, in the
+order INP, OUTP, OUTN, INN from row 1 to row 2. Read from row 2 the order is
+the same with P and N exchanged, so the two halves of the differential cell
+see the same wiring. Each row has its own VC1 and VC2 buses in Metal2 beside
+its gate contacts, and Metal3 straps at the two ends of the cell join the
+buses of the two rows. One ThickGateOx region covers every unit and gate
+contact.
+
+A closed ring of four ptap1 bars, 0.78 um wide and meeting edge to edge, is
+drawn around the whole array by one function, and a Metal1 strap over the full
+ring closes it in metal. Every port is labelled on metal in the top cell, the
+six signal ports on their Metal2 buses and VSS on the ring.
+
+The table below gives the cell sizes of the two quads as signoff reports them
+(``signoff run signoff/biquad.toml``, commit ad10318).
+
+================  =====  ==========
+Cell              Units  Area
+================  =====  ==========
+czarnul_quad_f0   44     1915.7 um2
+czarnul_quad_q    20     918.4 um2
+================  =====  ==========
+
+The unit counts include the four dummies.
+
+3 Checks
+========
+
+The own guard-ring check (``python3.11 -m lanbiquad check-rings FILE ...``)
+fails a cell whose NMOS devices do not lie inside a hole of a closed p+ tie
+with a closed Metal1 strap on it, and an NWell without a closed n+ tie. It
+exits 0 when every cell passes, 1 on a fault and 2 when a file is missing or
+cannot be read as GDS. Its tests use hand-drawn cases from
+tests/cases/ring_cases.py.
+
+Three planted faults are listed in signoff/biquad.toml. q_quad_half_width
+halves the W/L of the Q quad's devices and must fail spec row q, which has no
+bench yet, so the fault stays open. guard_ring_missing leaves the ring out of
+the layouts and must fail the guard-ring check. metal_spacing_cut narrows one
+Metal2 gap of the built czarnul_quad_q to 0.15 um and must fail drc.
+
+4 Step times
+============
+
+The table below gives the measured time of each step of CI, on two cores of
+this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
+ad10318), and of the whole ``.ci/run`` under the same limit.
+
+==================  ==========
+Step                Time
+==================  ==========
+make setup          1.8 s
+make all            0.9 s
+make pytest         19.3 s
+make signoff        32.6 s
+bash .ci/run        49.7 s
+==================  ==========
+
+``make pytest`` and ``make signoff`` also check that the build is current, so
+they include a build step that does nothing. Inside ``make signoff`` the
+planted faults take the longest, because each one copies the project and
+builds it again. The budget for CI is 60 minutes.
