@@ -15,7 +15,7 @@ Stage      Target                  Reads                             Writes
 Point      ``make point``          design/biquad.toml                build/design/biquad.json
 Netlists   ``make netlists``       design point                      cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice
 Layout     ``make layout``         design point, kit PCells          build/gds/czarnul_quad_f0.gds, build/gds/czarnul_quad_q.gds
-Rings      ``make check-rings``    built GDS                         verdict per cell, exit 1 on a fault
+Rings      ``make check-rings``    built GDS                         verdict per cell, fails on a fault  
 Tests      ``make pytest``         package, tests/cases, cells       pytest report
 Sign-off   ``make signoff``        signoff/biquad.toml, cells, GDS   build/signoff/biquad/report.json
 =========  ======================  ================================  =========================================
@@ -47,8 +47,8 @@ has its gate, source and drain tied to the guard ring.
 
 The channel between the rows carries the four signal buses in Metal2, in the
 order INP, OUTP, OUTN, INN from row 1 to row 2. Read from row 2 the order is
-the same with P and N exchanged, so the two halves of the differential cell
-see the same wiring. Each row has its own VC1 and VC2 buses in Metal2 beside
+the same with P and N exchanged, so the straps of the two halves of the
+differential cell have the same lengths, apart from the half-pitch shift. Each row has its own VC1 and VC2 buses in Metal2 beside
 its gate contacts, and Metal3 straps at the two ends of the cell join the
 buses of the two rows. One ThickGateOx region covers every unit and gate
 contact.
