@@ -12,7 +12,7 @@ from review_sim import run_deck
 
 CASES = ROOT / "tests" / "cases" / "ratio"
 TARGET = ROOT / "design" / "biquad.toml"
-CELLS = ("czarnul_quad_f0", "czarnul_quad_q")
+CELLS = design.QUAD_CELLS
 CORNERS = ("tt", "ss", "ff")
 TOLERANCE = 0.01
 

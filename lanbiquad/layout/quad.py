@@ -104,8 +104,8 @@ class Unit:
         self.poly = poly[0]
         self.source, self.drain = metal
         self.oxide = oxide[0]
-        self.pitch = self.activ.width() + GAP
-        self.pitch += self.pitch % 20
+        # a multiple of 20 nm keeps the half-pitch shift of row 2 on grid
+        self.pitch = -(-(self.activ.width() + GAP) // 20) * 20
 
 
 class QuadLayout:
