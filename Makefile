@@ -4,9 +4,9 @@
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
-export SPICEINIT := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 
 PYTHON ?= python3.11
+STAMP  := build/setup.stamp
 POINT  := build/design/biquad.json
 QUADS  := czarnul_quad_f0 czarnul_quad_q
 CELLS  := $(QUADS:%=cells/%.spice)
@@ -21,7 +21,11 @@ all: netlists layout
 # ------------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p $(dir $(STAMP)) && touch $(STAMP)
+
+$(STAMP): requirements.txt
+	@$(MAKE) --no-print-directory setup
 
 lock:
 	@if [ -d ../shared/lock ]; then rsync -rl --exclude pending ../shared/lock/ . ; \
@@ -33,7 +37,7 @@ lock:
 
 point: $(POINT)
 
-$(POINT): design/biquad.toml lanbiquad/design.py
+$(POINT): design/biquad.toml lanbiquad/design.py | $(STAMP)
 	$(PYTHON) -m lanbiquad point design/biquad.toml -o $@
 
 netlists: $(CELLS)
@@ -43,7 +47,7 @@ $(CELLS) &: $(POINT) lanbiquad/netlist.py
 
 layout: $(GDS)
 
-$(GDS) &: $(POINT) lanbiquad/netlist.py $(wildcard lanbiquad/layout/*.py)
+$(GDS) &: $(POINT) lanbiquad/netlist.py lanbiquad/kit.py $(wildcard lanbiquad/layout/*.py)
 	$(PYTHON) -m lanbiquad layout $(POINT) -o build/gds
 
 check-rings: $(GDS)

@@ -6,43 +6,43 @@ Design review table
 ==============================
 
 The design review of the biquad plan found eleven faults (DR-1 to DR-11). Each
-row below names the test or run that closes the finding, its state, and the
-row of signoff/pending under which it stays open. The locked pending list
-admits no new ``lanbiquad:review:`` rows (``signoff lock`` fails on one), so an
-open finding is carried by the existing row of the part that must close it.
-The reasons of the sizer rows, of the czarnul_gate_asymmetric row and of spec
-row pm name the findings that they carry.
+row below names the test or run that closes the finding and its state. Every
+finding that is not closed has its own row ``lanbiquad:review:DR-N`` in
+signoff/pending, whose reason names the part that will close it, and the last
+column of the table names that row. The row is dropped once its test or run
+passes.
 
 ========  =======================================  ===========================================  ========  ===========================================
 Finding   Subject                                  Closing test or run                          State     Open under
 ========  =======================================  ===========================================  ========  ===========================================
-DR-1      tuning search, sign change below VC2     tune bench at ff with a logged VTUNE sweep,  open      biquad:spec:f0, lanbiquad:sizer:quads
+DR-1      tuning search, sign change below VC2     tune bench at ff with a logged VTUNE sweep,  open      lanbiquad:review:DR-1
                                                    a growing 50 us transient at VTUNE = 2.0 V,
                                                    a unit test of the search on a V-shaped map
-DR-2      op-amps drive F*G                        sizer test of the load current against a     open      lanbiquad:sizer:opamp, biquad:spec:idd
-                                                   quad operating point at 0.25 V peak; idd
+DR-2      op-amps drive F*G                        sizer test of the load current against a     open      lanbiquad:review:DR-2
+                                                   quad operating point at 0.25 V peak, idd
                                                    of the op bench at all corners
-DR-3      fixed bias spreads the Q ratio           predicted Q ratio against simulated, tt,     open      lanbiquad:sizer:prediction
+DR-3      fixed bias spreads the Q ratio           predicted Q ratio against simulated, tt,     open      lanbiquad:review:DR-3
                                                    ss, ff, within 3 %
-DR-4      G4 = G1 turns pre-distortion into gain   sizer test of 0 +- 0.1 dB; gain_db of the    open      lanbiquad:sizer:quads, biquad:spec:gain
+DR-4      G4 = G1 turns pre-distortion into gain   sizer test of 0 +- 0.1 dB, gain_db of the    open      lanbiquad:review:DR-4
                                                    tune bench
-DR-5      K' depends on width                      both quads from one unit                     partly    lanbiquad:sizer:quads
-                                                   (tests/test_netlist.py); G_f0/G_q of the
-                                                   netlists is 10.000 against a unit ratio of
-                                                   10 at tt, ss, ff and both VC1 points
-                                                   (tests/test_quad_ratio.py passes at
-                                                   221ec83, section 1.1); the extracted ratio
-                                                   waits for the quad bench of issue 3
-DR-6      no loop-gain probe inside the extracted  splice unit tests and one comparison with a  open      biquad:spec:pm, biquad:spec:pm_cm
+DR-5      K' depends on width                      both quads from one unit                     closed    none
+                                                   (tests/test_netlist.py), G_f0/G_q of the
+                                                   netlists at tt, ss, ff and both VC1 points
+                                                   (tests/test_quad_ratio.py, section 1.1),
+                                                   and the extracted ratio bench
+                                                   benches/quad_ratio.sp under spec rows of
+                                                   signoff/biquad.toml at tt, ss and ff
+                                                   (section 1.2)
+DR-6      no loop-gain probe inside the extracted  splice unit tests and one comparison with a  open      lanbiquad:review:DR-6
           biquad                                   single-pole macro
-DR-7      a swapped gate pair is no THD fault      signoff sim of the thd bench on the patched  open      lanbiquad:faults:czarnul_gate_asymmetric
+DR-7      a swapped gate pair is no THD fault      signoff sim of the thd bench on the patched  open      lanbiquad:review:DR-7
                                                    copy, then the [[fault]]
-DR-8      a fault before its row passes fails CI   the faults check in CI                       partly    biquad:faults:q_quad_half_width
-DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    biquad:spec rows, whose benches add time
-DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      open      lanbiquad:sizer:capacitors, biquad:spec:dr
-                                                   orders; noise bench at three corners
-DR-11     THD margin is thin                       quad HD3 at three corners against the        open      lanbiquad:sizer:quads, biquad:spec:thd
-                                                   sizer's table; thd bench margin
+DR-8      a fault before its row passes fails CI   the faults check in CI                       partly    lanbiquad:review:DR-8
+DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    lanbiquad:review:DR-9
+DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      open      lanbiquad:review:DR-10
+                                                   orders, noise bench at three corners
+DR-11     THD margin is thin                       quad HD3 at three corners against the        open      lanbiquad:review:DR-11
+                                                   sizer's table, thd bench margin
 ========  =======================================  ===========================================  ========  ===========================================
 
 DR-8 is closed for q_quad_half_width: the fault is a [[fault]] of
@@ -50,18 +50,22 @@ signoff/biquad.toml and stays pending while row q has no bench. The pending
 row of czarnul_gate_asymmetric was dropped, because signoff fails a pending
 row under which nothing fails and the fault's part, one G3 quad of the biquad,
 is not drawn yet. That fault can therefore be added only once row thd passes.
+DR-9 stays partly open because the step times of doc/flow.rst cover only the
+stages that exist, and the spec benches are not built yet.
 
 1.1 Quad ratio of the netlists
 ------------------------------
 
-DR-5 is closed for the netlists and stays open for the layout. The ratio test
-places czarnul_quad_f0 and czarnul_quad_q side by side with the same bias
-(VCM = 0.75 V, VC2 = 2.05 V) and sets VC1 to VC2 + 0.5 V and then to
-VC2 + 1.0 V. Each quad is driven by a 1 V differential AC source at INP and INN
-while OUTP and OUTN are held at VCM, and the differential output current gives
-its conductance. The unit-count ratio of the design point is 10, from 10
-parallel units per device in the f0 quad against 2 parallel strings of 2 units
-in the Q quad. The limit is 1 %.
+The ratio test of the netlists places czarnul_quad_f0 and czarnul_quad_q side
+by side with the same bias (VCM = 0.75 V, VC2 = 2.05 V) and sets VC1 to
+VC2 + 0.5 V and then to VC2 + 1.0 V. Each quad is driven by a 1 V differential
+AC source at INP and INN while OUTP and OUTN are held at VCM, and the
+differential output current gives its conductance. The unit-count ratio of the
+design point is 10, from 10 parallel units per device in the f0 quad against 2
+parallel strings of 2 units in the Q quad. The limit is 1 %. Since this change
+the test takes its expected ratio from the target Q of the filter instead of
+the design point's own unit count, and v(vc1) from the run instead of the
+deck's text (section 4).
 
 The conductances at each corner are listed below.
 
@@ -81,30 +85,31 @@ current at this operating point, so each unit sits at exactly the bias of its
 counterpart in the other quad, and two units in series give exactly half the
 conductance of one. The test therefore checks the unit counts and the wiring
 of the netlists. It does not cover large-signal operation or the extracted
-quads, whose ratio is left to the quad bench of issue 3. The figures come from
+quads, whose ratio is held by the bench of section 1.2. The figures come from
 ``PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk python3.11 -m pytest -q
 tests/test_quad_ratio.py`` (25 passed) at commit 221ec83.
 
-2 Cases of the second review
-============================
+.. Section 1.2, Quad ratio after extraction, is placed here.
 
-The second review of the plan, Cases from a second review of the plan,
-raised three cases. The table below gives each case, the shortest simulation
-that shows it, the result, its state and the pending row that carries it.
-Section numbers are those of the lanbiquadsizer architecture. The reasons of the pending rows name these cases
-as review cases 7.1 to 7.3.
+2 Findings of the second review
+===============================
+
+The second review of the plan raised three findings (DR-12 to DR-14). The table
+below gives each finding, the shortest simulation that shows it, the result,
+its state and the pending row that carries it. Section numbers are those of the
+lanbiquadsizer architecture.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 24 26 29 9 12
 
-   * - Case
+   * - Finding
      - Fault
      - Shortest run
      - Result
      - State
      - Open under
-   * - 1
+   * - DR-12
      - A replica quad used as the constant-gm resistor presents
        ga + gb = F*G, so gm1 follows F*G instead of G (sections 2.3, 2.2
        and 4.4).
@@ -116,8 +121,8 @@ as review cases 7.1 to 7.3.
        ``lanbiquad:misses:replica_quad_terminal_tracking``. The bias cell
        must sense ga - gb with both replica outputs held at VCM.
      - open
-     - ``lanbiquad:cells:opamp_fd``
-   * - 2
+     - ``lanbiquad:review:DR-12``
+   * - DR-13
      - No bench powers the block up, so a tracking bias that never starts
        passes every row (section 8).
      - None. The op-amp and its bias are not drawn yet.
@@ -125,9 +130,9 @@ as review cases 7.1 to 7.3.
        and at slow cold, then steps VTUNE from below VC2 to its tuned value.
        Supply current and output common mode must reach their
        operating-point values.
-     - not built yet
-     - ``lanbiquad:cells:opamp_fd``
-   * - 3
+     - open, bench not built yet
+     - ``lanbiquad:review:DR-13``
+   * - DR-14
      - The Q loss from finite op-amp gain leaves out F at the virtual
        grounds and comes out about three times too small (section 4.4).
      - ``test_q_follows_finite_gain_model`` and
@@ -139,9 +144,9 @@ as review cases 7.1 to 7.3.
        below). The model is ``finite_gain`` in lanbiquad.equations. The
        minimum A0 of the sizer is not built yet.
      - handled in the equations, open for the sizer
-     - ``lanbiquad:sizer:opamp``
+     - ``lanbiquad:review:DR-14``
 
-The Q figures of case 3 are listed below. The loop is tuned to 1 MHz at each
+The Q figures of DR-14 are listed below. The loop is tuned to 1 MHz at each
 corner, where its Q with A0 = 10^6 is 10.01. F is the excess factor
 (ga + gb)/G of the quads at the tuned point.
 
@@ -156,8 +161,153 @@ ff      3.82   300   7.820        7.816           9.318
 ff      3.82   100   5.448        5.447           8.201
 ======  =====  ====  ===========  ==============  =================
 
-The figures of cases 1 and 3 come from
+The figures of DR-12 and DR-14 come from
 ``PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk python3.11 -m pytest -q
 tests/test_review_cases.py -rxX`` (24 passed, 1 xfailed) at commit 221ec83.
 The values were printed by running the same decks through the same helper.
-No bench of case 2 was run, because none exists.
+No bench of DR-13 was run, because none exists.
+
+3 Review of the compensation plan
+=================================
+
+The study of gain-bandwidth against supply current found DR-15 and changed the
+plan to integrators with a phase-lead resistor Rc in series with each
+integrating capacitor. A review of the changed plan found DR-16 to DR-19. Each
+finding is listed below with its failing case, the test that closes it, its
+state and its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 38 33 8 14
+
+   * - Finding
+     - Failing case
+     - Closing test
+     - State
+     - Open under
+   * - DR-15
+     - At the gain-bandwidth that fits the supply (53 to 75 MHz) a two-pole
+       op-amp model in the filter gives Q of 13.6 to 16.9 for a target of 10,
+       which no bias scheme holds inside 9 to 11.
+     - Prediction of Q with and without the lead in the gain-bandwidth study,
+       and the tracking of Rc*C*wt at tt, ss and ff (issue 11).
+     - open
+     - ``lanbiquad:review:DR-15``
+   * - DR-16
+     - Rc set from gm1/Cc misses the lag of the loaded two-stage integrator,
+       so Q reaches 11.47 to 12.87 where a two-pole model predicts 10.07 to
+       10.12.
+     - The two-stage model against a two-stage macro in the filter at tt, ss
+       and ff (issue 11), then against the transistor op-amp (issue 12).
+     - open
+     - ``lanbiquad:review:DR-16``
+   * - DR-17
+     - A triode-MOS Rb of 8.0 to 17.6 kohm over the corners forces wt from 41
+       to 109 MHz and about 1.87 mA of op-amp current at ff.
+     - Supply current and phase margin of the op-amp benches at tt, ss and
+       ff, and Rc*C*wt at every corner (issue 12).
+     - open
+     - ``lanbiquad:review:DR-17``
+   * - DR-18
+     - The loop-probe rule also picks a MOS compensation element or a CMFB
+       sense device on the output net, so the probe can split a loop instead
+       of breaking it without an error.
+     - Splice unit cases of the loop bench with a compensation element and a
+       MOS sense network on the output net.
+     - open
+     - ``lanbiquad:review:DR-18``
+   * - DR-19
+     - A triode NMOS Rb is off near VDD in a PMOS constant-gm cell, and the
+       NMOS cell that can be built tracks only to about +- 4 %.
+     - gm1*Rb of the bias cell at tt, ss, ff and the crossings (issue 12).
+     - open
+     - ``lanbiquad:review:DR-19``
+
+The figures in the failing cases are those of the review. The plan now makes Rb
+and Rc of rppd units, which is the fix of DR-17 and DR-19, but no simulation of
+the project shows it yet.
+
+4 Findings of the quad probe
+============================
+
+A probe of the landed quads at ac8cb6d, tried as a new user would on a clean
+clone, found the faults below (issue 9). Each is named by its item of the
+issue. The table gives the failing case, its severity, the fix, the test that
+covers it and its state. None of them has a pending row, because each is closed
+in this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 14 20 24 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+     - State
+   * - Q1
+     - On signoff's extracted quads (inputs and outputs at 0.75 V,
+       VC2 = 2.05 V) G_f0/G_q was 9.887 at tt, 9.917 at ss and 9.834 at ff
+       for VC1 - VC2 = 0.5 V, and 9.851 (tt) and 9.775 (ff) at 1.0 V,
+       against 10.000 for the schematics. With every extracted resistor set
+       to 1 mohm the ratio was 9.99998. About 26 ohm was in series with each
+       f0 branch, from the 0.4 um Metal2 channel buses fed from one end.
+     - High, because the Q error grows with F*G and is largest at ff.
+     - The four channel buses are widened to 1.2 um, doubled in Metal3 over
+       Metal2 with two rows of Via2, and fed at their middle, where their
+       pins are labelled. Each unit strap is 0.29 um wide with two Via1.
+     - benches/quad_ratio.sp under spec rows quad_ratio_500mv and
+       quad_ratio_1000mv of signoff/biquad.toml (limit 0.5 % from the target
+       Q), run by signoff at tt, ss and ff on the extracted quads, and a hand
+       calculation from the unit conductance in tests/test_quad_ratio.py
+       (section 1.2).
+     - closed in this change
+   * - Q2
+     - The layout tests read the placement list, not the GDS. With row 2
+       placed in reverse order the f0 quad's branch centroids spread over
+       17 um, and every test passed.
+     - Medium, because a misplaced or untied unit in the GDS would pass
+       unseen.
+     - The centroids of branches A to D and the tie-off of each dummy are
+       taken from the built GDS by KLayout device extraction.
+     - tests/test_layout.py, and the deliberate test bug
+       tests/faults/reversed_row.patch applied to a copy, which must make the
+       centroid test fail.
+     - closed in this change
+   * - Q3
+     - Three tests could not fail for the faults they name. The bias test
+       compared the deck's own string, the ratio test took its expected
+       ratio from the design point that writes the netlists (so
+       q_quad_half_width passed it), and the second half of
+       test_metal_gap_just_past_closing repeated the case before it.
+     - Medium, because each test passed on the fault it was meant to
+       catch.
+     - v(vc1) is taken from the run, the expected ratio from the Q of the
+       filter target, and the second half is made the closed-Metal1 case.
+     - test_run_bias_is_design_bias and
+       test_conductance_ratio_is_target_q in tests/test_quad_ratio.py,
+       test_metal_gap_just_past_closing in tests/test_guard_ring.py. With the
+       q_quad_half_width patch applied to a copy and its netlists rebuilt,
+       the ratio test failed at all six points.
+     - closed in this change
+   * - Q4
+     - A closed ring with no VSS label passed the guard-ring check.
+     - Low for the quads, whose ring is labelled VSS, but a latch-up and
+       noise risk in the top cell.
+     - The check demands that the strap of a ptap1 ring be on the net
+       labelled VSS in the top cell, and that of an ntap1 ring on VDD.
+     - New failing cases of the guard-ring check, a ring with no label and a
+       ring labelled with another net.
+     - closed in this change
+   * - Q6
+     - On a clean clone with a fresh Python 3.11, ``make`` stopped at the
+       layout step with ``ModuleNotFoundError: No module named 'klayout'``,
+       because ``make setup`` was a third command.
+     - Medium, because the two commands of the README failed on a fresh
+       machine.
+     - ``make`` and ``make test`` install the packages through a stamp file
+       that ``make setup`` writes.
+     - .ci/run on a clean clone, which calls only ``make`` and ``make test``
+       after its tool checks.
+     - closed in this change

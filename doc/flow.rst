@@ -45,18 +45,41 @@ then has the same centroid in both axes. The units of a series string sit
 side by side and are joined by a Metal1 jumper. A dummy unit at each row end
 has its gate, source and drain tied to the guard ring.
 
-The channel between the rows carries the four signal buses in Metal2, in the
-order INP, OUTP, OUTN, INN from row 1 to row 2. Read from row 2 the order is
-the same with P and N exchanged, so the straps of the two halves of the
-differential cell have the same lengths, apart from the half-pitch shift. Each row has its own VC1 and VC2 buses in Metal2 beside
-its gate contacts, and Metal3 straps at the two ends of the cell join the
-buses of the two rows. One ThickGateOx region covers every unit and gate
-contact.
+In the Q quad each row holds one string of each branch, so a row reads dummy,
+A, A, B, B, C, C, D, D, dummy. The VC1 units (branches A and D) take the outer
+slots and the VC2 units (B and C) the middle. This order is accepted, not
+chosen for matching. The two units of a series string must stand side by side
+for their jumper, and with one string of each branch in a row any order puts
+two branches at the ends. The branch centroids still coincide in both axes, so
+a linear gradient cancels, and the dummies give the end units the same
+neighbours as the inner ones. A gradient that is even about the middle of the
+row is not cancelled. It moves the VC1 units against the VC2 units and so the
+Q quad's G = ga - gb, which makes it a term of the Q mismatch budget.
+
+The channel between the rows carries the four signal buses, in the order INP,
+OUTP, OUTN, INN from row 1 to row 2. Read from row 2 the order is the same with
+P and N exchanged, so the straps of the two halves of the differential cell
+have the same lengths, apart from the half-pitch shift. Each bus is 1.2 um of
+Metal2 under 1.2 um of Metal3, joined by two rows of Via2 every 1.23 um, and
+all four buses span the same length. Each unit reaches its bus through a
+Metal1 strap 0.29 um wide and two Via1. Each row has its own VC1 and VC2 buses
+in Metal2 beside its gate contacts, and Metal3 straps at the two ends of the
+cell join the buses of the two rows. One ThickGateOx region covers every unit
+and gate contact.
+
+Wiring resistance in series with a quad lowers its conductance by about
+R*F*G, and the f0 quad carries ten times the conductance of the Q quad, so
+the signal buses set the extracted ratio G_f0/G_q. The signal pins are
+therefore labelled at the middle of their buses, and the level above must
+connect there, so that each half of a bus feeds half the units. A 0.4 um
+Metal2 bus fed from one end, as first drawn, put the extracted ratio 1.1 % to
+2.3 % below 10. The bench of the ratio is described in section 3.
 
 A closed ring of four ptap1 bars, 0.78 um wide and meeting edge to edge, is
 drawn around the whole array by one function, and a Metal1 strap over the full
-ring closes it in metal. Every port is labelled on metal in the top cell, the
-six signal ports on their Metal2 buses and VSS on the ring.
+ring closes it in metal. Every port is labelled on metal in the top cell, INP,
+INN, OUTP and OUTN on Metal3 at the middle of their buses, VC1 and VC2 on
+their Metal2 buses, and VSS on the ring.
 
 The table below gives the cell sizes of the two quads as signoff reports them
 (``signoff run signoff/biquad.toml``, commit ad10318).

@@ -9,7 +9,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from lanbiquad import KIT, kit
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
@@ -53,16 +54,6 @@ def parse_figures(text, names):
 # Running
 # ------------------------------------------------------------------------------
 
-def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise SimulationError(f"no kit .spiceinit at {path}")
-    return path
-
-
 def run_deck(deck, folder, includes=(), names=()):
     """Run deck in folder beside its includes and return its figures."""
     folder = Path(folder)
@@ -71,7 +62,11 @@ def run_deck(deck, folder, includes=(), names=()):
         if not source.is_file():
             raise SimulationError(f"missing input file {source}")
         shutil.copy(source, folder / source.name)
-    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
+    try:
+        spiceinit = kit.spiceinit()
+    except kit.KitError as error:
+        raise SimulationError(f"no kit .spiceinit ({error})") from None
+    shutil.copy(spiceinit, folder / ".spiceinit")
 
     # One thread per run, so that parallel workers do not oversubscribe
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")

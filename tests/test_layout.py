@@ -5,18 +5,21 @@
 import shutil
 import subprocess
 import sys
-from collections import defaultdict
+from collections import Counter
 
 import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from lanbiquad import design
-from lanbiquad.layout import kit, quad
+from lanbiquad import design, kit
+from lanbiquad.checks import placement
+from lanbiquad.checks.placement import TOLERANCE_UM
+from lanbiquad.layout import gds, quad
 from lanbiquad.netlist import QUAD_PORTS
 
 TARGET = ROOT / "design" / "biquad.toml"
 NARROW = ROOT / "tests" / "faults" / "narrow_metal_gap.py"
+BUILT  = ROOT / "build" / "gds"
 
 
 @pytest.fixture(scope="module")
@@ -41,39 +44,67 @@ def read(path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell", design.QUAD_CELLS)
-def test_rows_have_dummies_at_both_ends(point, cell):
-    for row in quad.rows(point, cell):
-        assert row[0] is None and row[-1] is None
-        assert None not in row[1:-1]
-
-
-@pytest.mark.parametrize("cell", design.QUAD_CELLS)
 def test_rows_hold_every_unit_once(point, cell):
     placed = [device[0] for row in quad.rows(point, cell) for device in row if device]
     quad_size = point["quads"][cell]
     assert len(placed) == len(set(placed)) == 4 * quad_size["parallel"] * quad_size["series"]
 
 
-@pytest.mark.parametrize("cell", design.QUAD_CELLS)
-def test_devices_share_one_centroid(point, cell):
-    # row 2 sits half a slot to the right of row 1
-    places = defaultdict(list)
-    for row, offset in zip(quad.rows(point, cell), (0.0, 0.5)):
-        for slot, device in enumerate(row):
-            if device:
-                places[device[0][1]].append((slot + offset, offset))
-    centroids = {branch: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
-                 for branch, spots in places.items()}
-    assert sorted(centroids) == ["A", "B", "C", "D"]
-    first = centroids["A"]
-    for branch, centre in centroids.items():
-        assert centre == pytest.approx(first, abs=1e-9), branch
-
-
 def test_odd_string_count_is_refused(point):
     odd = {**point, "quads": {**point["quads"], "czarnul_quad_f0": {"parallel": 3, "series": 1}}}
     with pytest.raises(design.DesignError, match="do not split over two rows"):
         quad.rows(odd, "czarnul_quad_f0")
+
+
+# ------------------------------------------------------------------------------
+# Placement in the built GDS
+# ------------------------------------------------------------------------------
+
+def extracted(cell):
+    path = BUILT / f"{cell}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run make layout first")
+    return placement.read_devices(path)
+
+
+def test_missing_built_gds_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(globals(), "BUILT", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="run make layout first"):
+        extracted("czarnul_quad_f0")
+
+
+@pytest.mark.parametrize("cell", design.QUAD_CELLS)
+def test_gds_branches_share_one_centroid(cell):
+    centres = placement.centroids(extracted(cell))
+    spread_x, spread_y = placement.spread(centres)
+    listing = ", ".join(f"{branch} ({x:.3f}, {y:.3f})" for branch, (x, y) in centres.items())
+    assert spread_x <= TOLERANCE_UM and spread_y <= TOLERANCE_UM, (
+        f"{cell}: branch centroids do not coincide, spread {spread_x:.3f} um in x and "
+        f"{spread_y:.3f} um in y against {TOLERANCE_UM} um, centroids {listing}")
+
+
+@pytest.mark.parametrize("cell", design.QUAD_CELLS)
+def test_gds_rows_have_dummies_at_both_ends(cell):
+    devices = extracted(cell)
+    rows = placement.rows(devices)
+    assert len(rows) == 2, f"{cell}: units stand in {len(rows)} rows"
+    assert placement.misplaced_dummies(devices) == []
+    dummies = placement.dummies(devices)
+    assert len(dummies) == 4
+    for dummy in dummies:
+        assert (dummy.gate, dummy.source, dummy.drain) == ("VSS", "VSS", "VSS"), dummy.describe()
+
+
+@pytest.mark.parametrize("cell", design.QUAD_CELLS)
+def test_gds_branches_hold_every_unit(point, cell):
+    devices = extracted(cell)
+    quad_size = point["quads"][cell]
+    units = quad_size["parallel"] * quad_size["series"]
+    counts = Counter(device.branch for device in devices)
+    assert counts == {"A": units, "B": units, "C": units, "D": units, placement.DUMMY: 4}
+    unit = point["unit"]
+    for device in devices:
+        assert (device.width, device.length) == pytest.approx((unit["w_um"], unit["l_um"])), device.describe()
 
 
 # ------------------------------------------------------------------------------
@@ -99,8 +130,11 @@ def test_unit_count_in_gds(point, built, cell):
 def test_every_port_labelled_on_metal(built, cell):
     layout, (top,) = read(built[cell])
     found = {}
-    for text_pair, metal_pair in ((kit.METAL1_TEXT, kit.METAL1), (kit.METAL2_TEXT, kit.METAL2)):
+    for text_pair, metal_pair in ((quad.METAL1_TEXT, quad.METAL1), (quad.METAL2_TEXT, quad.METAL2),
+                                  (quad.METAL3_TEXT, quad.METAL3)):
         text_layer = layout.find_layer(*text_pair)
+        if text_layer is None:
+            continue
         metal = db.Region(top.begin_shapes_rec(layout.find_layer(*metal_pair)))
         for shape in top.shapes(text_layer).each():
             text = shape.text
@@ -114,13 +148,13 @@ def test_every_port_labelled_on_metal(built, cell):
 def test_wrong_kit_is_refused(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(kit.KitError, match="nokit"):
-        kit.new_layout()
+        gds.new_layout()
 
 
 def test_missing_kit_is_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
     with pytest.raises(kit.KitError, match="no kit"):
-        kit.new_layout()
+        gds.new_layout()
 
 
 # ------------------------------------------------------------------------------
@@ -129,8 +163,8 @@ def test_missing_kit_is_refused(monkeypatch, tmp_path):
 
 def metal2_gaps(path):
     layout, (top,) = read(path)
-    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.METAL2))).merged()
-    return metal.count(), metal.space_check(210)
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*quad.METAL2))).merged()
+    return metal.count(), metal.space_check(kit.rule_nm("M2_b"))
 
 
 def test_narrow_gap_cuts_below_rule_without_short(built, tmp_path):
@@ -145,7 +179,7 @@ def test_narrow_gap_cuts_below_rule_without_short(built, tmp_path):
     assert after == before
     assert faults.count() == 1
     edge_pair = next(faults.each())
-    assert edge_pair.distance() == 150
+    assert edge_pair.distance() == kit.rule_nm("M2_b") - 60
 
 
 def test_narrow_gap_missing_gds_fails(tmp_path):

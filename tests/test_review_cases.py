@@ -129,6 +129,16 @@ def test_runner_missing_input_fails(tmp_path):
         run_deck(CASES / "quad_tt.sp", tmp_path, [CASES / "absent.inc"], ("g_us",))
 
 
+@pytest.mark.parametrize("variable, value", [("PDK_ROOT", None), ("PDK", "nokit")])
+def test_runner_missing_kit_fails(tmp_path, monkeypatch, variable, value):
+    if value is None:
+        monkeypatch.delenv(variable)
+    else:
+        monkeypatch.setenv(variable, value)
+    with pytest.raises(SimulationError, match="no kit .spiceinit"):
+        run_deck(CASES / "quad_tt.sp", tmp_path, [CASES / "quad.inc", QUAD_F0], ("g_us",))
+
+
 def test_runner_ngspice_error_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text(

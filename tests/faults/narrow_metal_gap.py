@@ -10,17 +10,25 @@ from pathlib import Path
 
 import klayout.db as db
 
+# run as a script from a copy of the project, so the package is found from this file
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lanbiquad import kit  # noqa: E402
+
 GDS = Path("build/gds/czarnul_quad_q.gds")
-METAL2 = (10, 0)
-GAP = 150
 RUN = 2000
 
+# 60 nm short of Mn.b, a plain violation and not one at the grid edge
+SHORTFALL = 60
 
-def narrow(path, gap=GAP, run=RUN):
+
+def narrow(path, gap, run=RUN):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cells()[0]
-    index = layout.find_layer(*METAL2)
+    index = layout.find_layer(*kit.layer("Metal2"))
     if index is None:
         raise SystemExit(f"narrow_metal_gap: {path} has no Metal2")
 
@@ -44,5 +52,9 @@ if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else GDS
     if not target.is_file():
         raise SystemExit(f"narrow_metal_gap: no {target}, run make layout first")
-    box, dbu = narrow(target)
-    print(f"narrow_metal_gap: Metal2 gap cut to {GAP * dbu:.3f} um at {box.to_dtype(dbu)}")
+    try:
+        gap = kit.rule_nm("M2_b") - SHORTFALL
+        box, dbu = narrow(target, gap)
+    except kit.KitError as error:
+        raise SystemExit(f"narrow_metal_gap: {error}") from None
+    print(f"narrow_metal_gap: Metal2 gap cut to {gap * dbu:.3f} um at {box.to_dtype(dbu)}")

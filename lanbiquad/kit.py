@@ -1,0 +1,143 @@
+# ==============================================================================
+# kit.py   paths, layers, rules and PCells of ihp-sg13g2
+# ==============================================================================
+
+import functools
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from lanbiquad import KIT
+
+LIBRARY    = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Paths
+# ------------------------------------------------------------------------------
+
+def root():
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise KitError("PDK_ROOT is not set")
+    kit = os.environ.get("PDK", KIT)
+    if kit != KIT:
+        raise KitError(f"PDK is {kit!r}, the project needs {KIT}")
+    path = Path(base) / KIT
+    if not path.is_dir():
+        raise KitError(f"no kit at {path}")
+    return path
+
+
+def _file(*parts):
+    path = root().joinpath(*parts)
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+def spiceinit():
+    return _file("libs.tech", "ngspice", ".spiceinit")
+
+
+def layer_properties():
+    return _file("libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+
+def technology_json():
+    return _file("libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+@functools.cache
+def _layer_table(path):
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise KitError(f"{path}: unreadable layer properties ({error})") from None
+    table = {}
+    for entry in tree.getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        number, datatype = source.split("@")[0].split("/")
+        table[name] = (int(number), int(datatype))
+    if not table:
+        raise KitError(f"{path}: no layers found")
+    return table
+
+
+def layer(name, purpose="drawing"):
+    """GDS (layer, datatype) of a kit layer, by name and purpose (drawing, pin, text)."""
+    table = _layer_table(layer_properties())
+    key = f"{name}.{purpose}"
+    if key not in table:
+        raise KitError(f"kit has no layer {key}")
+    return table[key]
+
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+@functools.cache
+def _rule_table(path):
+    try:
+        data = json.loads(Path(path).read_text())
+        return data["techParams"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: unreadable technology parameters ({error})") from None
+
+
+def rule(name):
+    """A design rule of the kit's technology file in um, by its rule name (Cnt_a, M2_b)."""
+    table = _rule_table(technology_json())
+    # the technology file names Metal2 to Metal5 rules Mn_, vias V2 to V4 Vn_
+    key = name
+    if key not in table and key[:2] in ("M2", "M3", "M4", "M5"):
+        key = "Mn" + key[2:]
+    if key not in table and key[:2] in ("V2", "V3", "V4"):
+        key = "Vn" + key[2:]
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"kit has no numeric rule {name}")
+    return float(value)
+
+
+def rule_nm(name):
+    return int(round(rule(name) * 1000))
+
+
+# ------------------------------------------------------------------------------
+# PCells
+# ------------------------------------------------------------------------------
+
+def load_library():
+    """Register the kit's PCell library in this interpreter, once."""
+    import klayout.db as db
+
+    python = root() / "libs.tech" / "klayout" / "python"
+    if LIBRARY in db.Library.library_names():
+        return
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if not folder.is_dir():
+            raise KitError(f"kit PCell folder missing: {folder}")
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+
+    # The PCell library reads klayout.db through the pya name
+    import pya  # noqa: F401
+    import sg13g2_pycell_lib  # noqa: F401
+
+    if LIBRARY not in db.Library.library_names():
+        raise KitError(f"kit PCell library {LIBRARY} did not register")

@@ -8,9 +8,11 @@ Q = 10, built from sg13_hv_nmos Czarnul quads, cap_cmim capacitors and two fully
 differential two-stage Miller op-amps.
 
 The project holds the two quad cells (`czarnul_quad_f0`, `czarnul_quad_q`),
-their schematics and layouts, the Tow-Thomas equations and an own guard-ring
-check. Both quads are clean in DRC and LVS and are extracted by signoff. The sizer, the op-amp and the biquad top cell are not
-built yet. Every open item stands in signoff/pending.
+their schematics and layouts, the Tow-Thomas equations, a bench of the quad
+conductance ratio and an own guard-ring check. Both quads are clean in DRC and
+LVS, and signoff holds their extracted conductance ratio within 0.5 % of the
+target Q at every corner. The sizer, the op-amp and the biquad top cell are
+not built yet. Every open item stands in signoff/pending.
 
 ## 1 Commands
 
@@ -18,12 +20,13 @@ On a fresh machine, from the repository root:
 
 | Command | Does |
 |---|---|
-| `make` | builds the design point from design/biquad.toml, the cell netlists (cells/) and the layouts (build/gds/) |
+| `make` | installs the Python packages, then builds the design point from design/biquad.toml, the cell netlists (cells/) and the layouts (build/gds/) |
 | `make test` | the same build, then pytest and `signoff run signoff/biquad.toml` |
 
-`make setup` installs the Python packages of requirements.txt into
-`python3.11`. `make lock` copies the locked specification from the shared
-folder beside the project. `make check-rings` runs the own guard-ring check on
+Both commands first install the Python packages of requirements.txt into
+`python3.11` and leave the stamp build/setup.stamp, so a fresh machine needs no
+other step. `make setup` runs only that install. `make lock` copies the locked
+specification from the shared folder beside the project. `make check-rings` runs the own guard-ring check on
 the built layouts. `.ci/run` is the CI entry and runs both commands.
 
 ## 2 Sign-off
@@ -45,17 +48,20 @@ The flow uses these tools, all present on the project's machines:
 | Magic, netgen | LVS and extraction, through signoff |
 | signoff | sign-off |
 
-The Makefile sets PDK=ihp-sg13g2 and points ngspice runs at the kit's
-.spiceinit. Hdl21 is planned for the netlist generators and is not installed
-yet; the plain SPICE writer in lanbiquad/netlist.py writes the netlists.
+The Makefile sets PDK=ihp-sg13g2. Every kit path, layer and design rule that
+the package uses is read from the kit by lanbiquad.kit, and the project's own
+ngspice runs use the kit's .spiceinit. Hdl21 is planned for the netlist
+generators and is not installed yet. The plain SPICE writer in
+lanbiquad/netlist.py writes the netlists.
 
 ## 4 Repository
 
 | Path | Holds |
 |---|---|
-| lanbiquad/ | the package: equations, design point, netlist writer, layout, checks |
+| lanbiquad/ | the package: equations, design point, kit facts, netlist writer, layout, checks |
 | design/biquad.toml | the filter target and the provisional quad sizes |
 | cells/ | generated schematics (committed, written by lanbiquad.netlist) |
+| benches/ | ngspice decks that signoff runs at every corner on the extracted cells |
 | signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
 | doc/ | design review table (both reviews), flow and step times, hand sizes |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
