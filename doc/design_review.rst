@@ -89,7 +89,45 @@ quads, whose ratio is held by the bench of section 1.2. The figures come from
 ``PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk python3.11 -m pytest -q
 tests/test_quad_ratio.py`` (25 passed) at commit 221ec83.
 
-.. Section 1.2, Quad ratio after extraction, is placed here.
+1.2 Quad ratio after extraction
+-------------------------------
+
+In the first quad layouts the extracted ratio fell 1.1 % to 2.3 % below 10
+(finding Q1 of section 4). The signal buses are now 1.2 um of Metal2 under
+Metal3 and fed at their middle (Flow, section 2). The bench
+benches/quad_ratio.sp runs the measurement of section 1.1 on the extracted
+quads, and signoff holds the error of G_f0/G_q against the target Q within
+0.5 % at every corner through the own rows quad_ratio_500mv and
+quad_ratio_1000mv. The figures below come from ``signoff run
+signoff/biquad.toml`` in a clean clone of commit 5a23220, read from the run
+logs of the bench.
+
+======  ===========  =========  ===========  ===========  ========  ========
+Corner  Temperature  VC1 - VC2  G_f0         G_q          G_f0/G_q  Error
+======  ===========  =========  ===========  ===========  ========  ========
+tt      27 C         0.5 V      260.262 uS   26.0542 uS   9.9893    -0.107 %
+tt      27 C         1.0 V      488.660 uS   48.9355 uS   9.9858    -0.142 %
+ss      85 C         0.5 V      182.314 uS   18.2457 uS   9.9922    -0.078 %
+ss      85 C         1.0 V      341.169 uS   34.1518 uS   9.9898    -0.102 %
+ff      -40 C        0.5 V      413.612 uS   41.4270 uS   9.9841    -0.159 %
+ff      -40 C        1.0 V      792.421 uS   79.4138 uS   9.9784    -0.216 %
+======  ===========  =========  ===========  ===========  ========  ========
+
+The error is largest at ff and 1.0 V, where F*G of the f0 quad is largest. A
+run on the extracted netlists of the same layouts, with the resistors of one
+quad or one net set to 1 mohm at a time, split the error at ff as follows. The
+wiring of the f0 quad alone gives -0.33 % at 0.5 V and -0.45 % at 1.0 V, about
+a quarter from each signal net, and the wiring of the Q quad alone gives
++0.17 % and +0.23 %. A hand estimate puts about half of the f0 share in the
+distributed bus resistance and the rest in the resistance at the two ends of
+each unit, which a Q unit in a series string sees only once. The gate nets carry no current and add
+nothing. The split was run by a scratch script and is not part of the tests.
+
+The schematic netlists give G_f0 = 260.840 uS and G_q = 26.0840 uS at tt and
+VC1 - VC2 = 0.5 V. The hand value from the unit data of the note on
+provisional quad sizes (K' = 138.4 uA/V2, W/L = 1.5/4, so 51.9 uS/V per unit)
+is 10 * 51.9 uS/V * 0.5 V = 259.5 uS and 25.95 uS, 0.5 % below the
+simulation. ``test_conductance_against_hand_value`` holds the two within 2 %.
 
 2 Findings of the second review
 ===============================

@@ -6,18 +6,21 @@ Flow
 ========
 
 The flow turns design/biquad.toml into the cell netlists and layouts and then
-judges them. Every stage is a Makefile target, and ``make`` runs the first
-three. The stages that exist so far are listed in the table below.
+judges them. Every stage is a Makefile target, and ``make`` runs the set-up
+and the next three. The stages that exist so far are listed in the table
+below.
 
 =========  ======================  ================================  =========================================
 Stage      Target                  Reads                             Writes
 =========  ======================  ================================  =========================================
+Set-up     ``make setup``          requirements.txt                  Python packages, build/setup.stamp
 Point      ``make point``          design/biquad.toml                build/design/biquad.json
 Netlists   ``make netlists``       design point                      cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice
 Layout     ``make layout``         design point, kit PCells          build/gds/czarnul_quad_f0.gds, build/gds/czarnul_quad_q.gds
 Rings      ``make check-rings``    built GDS                         verdict per cell, fails on a fault  
 Tests      ``make pytest``         package, tests/cases, cells       pytest report
-Sign-off   ``make signoff``        signoff/biquad.toml, cells, GDS   build/signoff/biquad/report.json
+Sign-off   ``make signoff``        signoff/biquad.toml, benches,     build/signoff/biquad/report.json
+                                   cells, GDS
 =========  ======================  ================================  =========================================
 
 ``make test`` runs Tests and then Sign-off. The netlists are committed and are
@@ -82,13 +85,13 @@ INN, OUTP and OUTN on Metal3 at the middle of their buses, VC1 and VC2 on
 their Metal2 buses, and VSS on the ring.
 
 The table below gives the cell sizes of the two quads as signoff reports them
-(``signoff run signoff/biquad.toml``, commit ad10318).
+(``signoff run signoff/biquad.toml``, commit 5a23220).
 
 ================  =====  ==========
 Cell              Units  Area
 ================  =====  ==========
-czarnul_quad_f0   44     1915.7 um2
-czarnul_quad_q    20     918.4 um2
+czarnul_quad_f0   44     2336.1 um2
+czarnul_quad_q    20     1120.0 um2
 ================  =====  ==========
 
 The unit counts include the four dummies.
@@ -96,34 +99,73 @@ The unit counts include the four dummies.
 3 Checks
 ========
 
+3.1 Quad ratio bench
+--------------------
+
+The deck benches/quad_ratio.sp places czarnul_quad_f0 and czarnul_quad_q side
+by side at the bias of the design point (VCM = 0.75 V, VC2 = 2.05 V), drives
+each with 1 V differential at INP and INN while OUTP and OUTN are held at VCM,
+and takes each conductance from the differential output current. It measures
+at VC1 - VC2 = 0.5 V and 1.0 V and prints the error of G_f0/G_q against the
+target Q of 10 in percent. The own rows quad_ratio_500mv and quad_ratio_1000mv
+of signoff/biquad.toml hold this error within 0.5 %, so signoff runs the deck
+at tt, ss and ff on the extracted quads. The same deck runs on the schematic
+netlists in tests/test_quad_ratio.py, which also compares G_f0 and G_q at tt
+with the hand value from the unit conductance. The figures are given in the
+design review table, section 1.2.
+
+3.2 Guard rings
+---------------
+
 The own guard-ring check (``python3.11 -m lanbiquad check-rings FILE ...``)
 fails a cell whose NMOS devices do not lie inside a hole of a closed p+ tie
-with a closed Metal1 strap on it, and an NWell without a closed n+ tie. It
-exits 0 when every cell passes, 1 on a fault and 2 when a file is missing or
-cannot be read as GDS. Its tests use hand-drawn cases from
-tests/cases/ring_cases.py.
+with a closed Metal1 strap on it, and an NWell without a closed n+ tie. The
+strap of a ptap1 ring must also be on the net labelled VSS in the top cell, and
+that of an ntap1 ring on VDD. It exits 0 when every cell passes, 1 on a fault
+and 2 when a file or the kit is missing or a file cannot be read as GDS. Its
+tests use hand-drawn cases from tests/cases/ring_cases.py.
 
-Three planted faults are listed in signoff/biquad.toml. q_quad_half_width
-halves the W/L of the Q quad's devices and must fail spec row q, which has no
-bench yet, so the fault stays open. guard_ring_missing leaves the ring out of
-the layouts and must fail the guard-ring check. metal_spacing_cut narrows one
-Metal2 gap of the built czarnul_quad_q to 0.15 um and must fail drc.
+3.3 Placement
+-------------
+
+tests/test_layout.py extracts the units of each built quad from
+build/gds/CELL.gds with KLayout's device extraction (lanbiquad.checks.placement)
+and names each by its nets. The centroids of branches A to D must coincide
+within 0.01 um, and each row must end in a dummy with gate, source and drain on
+VSS.
+
+3.4 Faults
+----------
+
+The planted faults of signoff/biquad.toml are listed below.
+
+=======================  =====================================================  ================================
+Fault                    Planted as                                             Must fail
+=======================  =====================================================  ================================
+q_quad_half_width        two more series units per Q quad string (W/L halved)   spec row q, open until it has a bench
+q_quad_half_width_ratio  the same patch                                         spec row quad_ratio_500mv
+guard_ring_missing       the ptap1 ring left out of the quad layouts            guard-ring check
+reversed_row             the strings of row 2 in reverse x order                centroid test on the built GDS
+metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      drc
+                         0.15 um
+=======================  =====================================================  ================================
 
 4 Step times
 ============
 
 The table below gives the measured time of each step of CI, on two cores of
 this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
-ad10318), and of the whole ``.ci/run`` under the same limit.
+5a23220), and of the whole ``.ci/run`` under the same limit with an empty
+HOME.
 
 ==================  ==========
 Step                Time
 ==================  ==========
-make setup          1.8 s
-make all            0.9 s
-make pytest         19.3 s
-make signoff        32.6 s
-bash .ci/run        49.7 s
+make setup          1.2 s
+make all            1.0 s
+make pytest         16.7 s
+make signoff        29.8 s
+bash .ci/run        45.4 s
 ==================  ==========
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so

@@ -214,7 +214,7 @@ def test_truncated_file(cases, tmp_path):
 
 @pytest.mark.parametrize("name, message", [
     ("no_devices", "no MOS device found in no_devices"),
-    ("two_tops", "want exactly one top cell, found 2"),
+    ("two_tops", "GDS has 2 top cells"),
 ])
 def test_layout_without_measure(cases, name, message):
     with pytest.raises(PlacementError, match=message):

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from lanbiquad import kit
+from lanbiquad.layout import gds
 
 # ------------------------------------------------------------------------------
 # Rule
@@ -56,7 +57,6 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS   = ("Via1", "Via2", "Via3", "Via4")
 LABELS = ("text", "pin")
 
-GDS_HEADER   = b"\x00\x06\x00\x02"
 CHILD        = "LANBIQUAD_RING_CHILD"
 PACKAGE_ROOT = Path(__file__).resolve().parents[2]
 
@@ -103,35 +103,10 @@ def kit_layers():
 # ------------------------------------------------------------------------------
 
 def load(path):
-    path = Path(path)
-    if not path.exists():
-        raise RingError("no such file")
-    if not path.is_file():
-        raise RingError("not a regular file")
-    with path.open("rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise RingError("not a GDS file (no GDS header record)")
-
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "read error"
-        raise RingError(f"unreadable GDS ({reason})") from None
-
-    rebuilt = sorted({cell.name for cell in layout.each_cell() if cell.is_library_cell()})
-    if rebuilt:
-        raise RingError(f"cells rebuilt from a PCell library loaded in this process "
-                        f"({', '.join(rebuilt[:3])}) instead of read from the file")
-
-    tops = layout.top_cells()
-    if not tops:
-        raise RingError("GDS has no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise RingError(f"GDS has {len(tops)} top cells ({names})")
-    return layout, tops[0]
+        return gds.read(path)
+    except gds.GdsError as error:
+        raise RingError(str(error)) from None
 
 
 def _flat(layout, top, layer):

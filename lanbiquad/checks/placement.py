@@ -3,14 +3,13 @@
 # ==============================================================================
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from lanbiquad import kit
+from lanbiquad.layout import gds
 from lanbiquad.netlist import QUAD_BRANCHES
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 TIE        = "VSS"
 DUMMY      = "dummy"
 BRANCHES   = tuple(branch for branch, *_ in QUAD_BRANCHES)
@@ -69,33 +68,10 @@ def classify(gate, source, drain):
 # ------------------------------------------------------------------------------
 
 def load(path):
-    path = Path(path)
-    if not path.exists():
-        raise PlacementError(f"{path}: no such file")
-    if not path.is_file():
-        raise PlacementError(f"{path}: not a regular file")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise PlacementError(f"{path}: not a GDS file (no GDS header record)")
-
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "read error"
-        raise PlacementError(f"{path}: unreadable GDS ({reason})") from None
-
-    # A PCell library registered in this process would redraw its cells on reading
-    rebuilt = sorted(cell.name for cell in layout.each_cell() if cell.is_library_cell())
-    if rebuilt:
-        raise PlacementError(f"{path}: cells rebuilt from a PCell library ({', '.join(rebuilt[:3])}) "
-                             "instead of read from the file")
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise PlacementError(f"{path}: want exactly one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
+        return gds.read(path)
+    except gds.GdsError as error:
+        raise PlacementError(f"{path}: {error}") from None
 
 
 def _region(layout, top, name):

@@ -8,6 +8,12 @@ import klayout.db as db
 
 from lanbiquad import kit
 
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class GdsError(ValueError):
+    pass
+
 
 def new_layout():
     kit.load_library()
@@ -36,3 +42,41 @@ def write_gds(layout, path):
     options.write_context_info = False
     layout.write(str(path), options)
     return path
+
+
+def read(path):
+    """Layout and its single top cell, as stored in the file."""
+    path = Path(path)
+    if not path.exists():
+        raise GdsError("no such file")
+    if not path.is_file():
+        raise GdsError("not a regular file")
+    with path.open("rb") as stream:
+        head = stream.read(len(GDS_HEADER))
+    if head != GDS_HEADER:
+        raise GdsError("not a GDS file (no GDS header record)")
+
+    # KLayout prints reader warnings on stdout among the verdicts, and a file
+    # that it cannot read raises anyway
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0
+    layout = db.Layout()
+    try:
+        layout.read(str(path), options)
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "read error"
+        raise GdsError(f"unreadable GDS ({reason})") from None
+
+    # A PCell library registered in this process redraws its cells on reading
+    rebuilt = sorted({cell.name for cell in layout.each_cell() if cell.is_library_cell()})
+    if rebuilt:
+        raise GdsError(f"cells rebuilt from a PCell library loaded in this process "
+                       f"({', '.join(rebuilt[:3])}) instead of read from the file")
+
+    tops = layout.top_cells()
+    if not tops:
+        raise GdsError("GDS has no top cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise GdsError(f"GDS has {len(tops)} top cells ({names})")
+    return layout, tops[0]

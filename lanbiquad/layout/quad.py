@@ -204,7 +204,8 @@ class QuadLayout:
         middle = strip.center().x + x
         land = VIA_LAND / 2
         self.shape(METAL1, _box(middle - land, strip.top, middle + land, centre), trans)
-        # An f0 unit has two strap vias in series and a Q unit one, so their resistance shifts the ratio
+        # An f0 unit has a bus strap at each end and a series Q unit at one, so strap
+        # resistance shifts the ratio. Two vias halve it.
         self.via1(middle, centre, trans, count=2)
         self.vias[net].append(trans.trans(db.Point(middle, int(centre))).x)
 
