@@ -5,7 +5,9 @@
 import functools
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -135,9 +137,19 @@ def load_library():
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
 
-    # The PCell library reads klayout.db through the pya name
-    import pya  # noqa: F401
-    import sg13g2_pycell_lib  # noqa: F401
+    # The library writes each PCell module to a fixed name in the temporary
+    # folder and deletes it after import, so parallel builds race. It gets a
+    # folder of its own for the import.
+    private = tempfile.mkdtemp(prefix="lanbiquad_pcells_")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        # The PCell library reads klayout.db through the pya name
+        import pya  # noqa: F401
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     if LIBRARY not in db.Library.library_names():
         raise KitError(f"kit PCell library {LIBRARY} did not register")
