@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT
 from lanbiquad import design
-from review_sim import run_deck
+from lanbiquad.spice import run_deck
 
 DECK = ROOT / "benches" / "quad_ratio.sp"
 TARGET = ROOT / "design" / "biquad.toml"

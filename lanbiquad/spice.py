@@ -1,5 +1,5 @@
 # ==============================================================================
-# review_sim.py   ngspice runs for the review cases
+# spice.py   batch ngspice runs and their printed figures
 # ==============================================================================
 
 import math
@@ -14,7 +14,7 @@ from lanbiquad import KIT, kit
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
-# a hung run fails, it is never a pass; each deck here takes under a second
+# A hung run fails and is never a pass. Every deck of the project takes seconds.
 TIMEOUT = 300
 
 
@@ -54,8 +54,8 @@ def parse_figures(text, names):
 # Running
 # ------------------------------------------------------------------------------
 
-def run_deck(deck, folder, includes=(), names=()):
-    """Run deck in folder beside its includes and return its figures."""
+def run(deck, folder, includes=()):
+    """Run deck in folder beside its includes, with the kit's .spiceinit, and return its output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for source in (Path(deck), *map(Path, includes)):
@@ -86,4 +86,9 @@ def run_deck(deck, folder, includes=(), names=()):
     for line in (result.stdout + "\n" + result.stderr).splitlines():
         if ERROR.search(line):
             raise SimulationError(f"ngspice error: {line.strip()!r}, see {log}")
-    return parse_figures(result.stdout, names)
+    return result.stdout
+
+
+def run_deck(deck, folder, includes=(), names=()):
+    """Run deck and return its figures, each of names among them."""
+    return parse_figures(run(deck, folder, includes), names)
