@@ -11,10 +11,14 @@ POINT  := build/design/biquad.json
 QUADS  := czarnul_quad_f0 czarnul_quad_q
 CELLS  := $(QUADS:%=cells/%.spice)
 GDS    := $(QUADS:%=build/gds/%.gds)
+TABLES := build/gmid/sg13_hv_nmos.npz build/gmid/sg13_hv_pmos.npz
+EXTRACTED := $(QUADS:%=build/extracted/%.spice)
+QUADCHAR  := build/quad/characterisation.json
+FIGURES   := $(addprefix doc/figures/,gmid_nmos.png gmid_pmos.png triode.png quad_tuning.png quad_hd3.png)
 
-.PHONY: all setup lock point netlists layout check-rings test pytest signoff clean
+.PHONY: all setup lock tables point netlists layout extract quadchar figures check-rings test pytest signoff clean
 
-all: netlists layout
+all: tables netlists layout quadchar
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -30,6 +34,15 @@ $(STAMP): requirements.txt
 lock:
 	@if [ -d ../shared/lock ]; then rsync -rl --exclude pending ../shared/lock/ . ; \
 	else echo "lock: no ../shared/lock beside this project, keeping the committed copy"; fi
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES) &: lanbiquad/gmid.py lanbiquad/spice.py | $(STAMP)
+	$(PYTHON) -m lanbiquad.gmid -o build/gmid
 
 # ------------------------------------------------------------------------------
 # Design point, netlists, layout
@@ -50,8 +63,28 @@ layout: $(GDS)
 $(GDS) &: $(POINT) lanbiquad/netlist.py lanbiquad/kit.py $(wildcard lanbiquad/layout/*.py)
 	$(PYTHON) -m lanbiquad layout $(POINT) -o build/gds
 
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CELLS)
+	signoff extract signoff/biquad.toml $(QUADS)
+
 check-rings: $(GDS)
 	$(PYTHON) -m lanbiquad check-rings $(GDS)
+
+# ------------------------------------------------------------------------------
+# Quad characterisation, schematic and extracted
+# ------------------------------------------------------------------------------
+
+quadchar: $(QUADCHAR)
+
+$(QUADCHAR): $(CELLS) $(EXTRACTED) benches/quad_char.sp lanbiquad/quadchar.py lanbiquad/spice.py
+	$(PYTHON) -m lanbiquad.quadchar -o $@
+
+# Plots of the characterisation datasheet, committed, so not part of all
+figures: $(FIGURES)
+
+$(FIGURES) &: $(TABLES) $(QUADCHAR) design/biquad.toml lanbiquad/figures.py lanbiquad/quadmodel.py lanbiquad/gmid.py
+	$(PYTHON) -m lanbiquad.figures -o doc/figures
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -15,12 +15,14 @@ passes.
 ========  =======================================  ===========================================  ========  ===========================================
 Finding   Subject                                  Closing test or run                          State     Open under
 ========  =======================================  ===========================================  ========  ===========================================
-DR-1      tuning search, sign change below VC2     tune bench at ff with a logged VTUNE sweep,  open      lanbiquad:review:DR-1
+DR-1      tuning search, sign change below VC2     tune bench at ff with a logged VTUNE sweep,  partly    lanbiquad:review:DR-1
                                                    a growing 50 us transient at VTUNE = 2.0 V,
                                                    a unit test of the search on a V-shaped map
-DR-2      op-amps drive F*G                        sizer test of the load current against a     open      lanbiquad:review:DR-2
+                                                   (section 1.3)
+DR-2      op-amps drive F*G                        sizer test of the load current against a     partly    lanbiquad:review:DR-2
                                                    quad operating point at 0.25 V peak, idd
                                                    of the op bench at all corners
+                                                   (section 1.3)
 DR-3      fixed bias spreads the Q ratio           predicted Q ratio against simulated, tt,     open      lanbiquad:review:DR-3
                                                    ss, ff, within 3 %
 DR-4      G4 = G1 turns pre-distortion into gain   sizer test of 0 +- 0.1 dB, gain_db of the    open      lanbiquad:review:DR-4
@@ -32,7 +34,8 @@ DR-5      K' depends on width                      both quads from one unit     
                                                    and the extracted ratio bench
                                                    benches/quad_ratio.sp under spec rows of
                                                    signoff/biquad.toml at tt, ss and ff
-                                                   (section 1.2)
+                                                   (section 1.2), and the quad bench
+                                                   (section 1.3)
 DR-6      no loop-gain probe inside the extracted  splice unit tests and one comparison with a  open      lanbiquad:review:DR-6
           biquad                                   single-pole macro
 DR-7      a swapped gate pair is no THD fault      signoff sim of the thd bench on the patched  open      lanbiquad:review:DR-7
@@ -41,8 +44,9 @@ DR-8      a fault before its row passes fails CI   the faults check in CI       
 DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    lanbiquad:review:DR-9
 DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      open      lanbiquad:review:DR-10
                                                    orders, noise bench at three corners
-DR-11     THD margin is thin                       quad HD3 at three corners against the        open      lanbiquad:review:DR-11
+DR-11     THD margin is thin                       quad HD3 at three corners against the        partly    lanbiquad:review:DR-11
                                                    sizer's table, thd bench margin
+                                                   (section 1.3)
 ========  =======================================  ===========================================  ========  ===========================================
 
 DR-8 is closed for q_quad_half_width: the fault is a [[fault]] of
@@ -128,6 +132,47 @@ VC1 - VC2 = 0.5 V. The hand value from the unit data of the note on
 provisional quad sizes (K' = 138.4 uA/V2, W/L = 1.5/4, so 51.9 uS/V per unit)
 is 10 * 51.9 uS/V * 0.5 V = 259.5 uS and 25.95 uS, 0.5 % below the
 simulation. ``test_conductance_against_hand_value`` holds the two within 2 %.
+
+1.3 Quad bench
+--------------
+
+The quad bench benches/quad_char.sp (``make quadchar``, run by
+lanbiquad.quadchar) measures both quads at tt 27 C, ss 85 C and ff -40 C,
+once on the schematic netlists and once on the netlists that ``signoff
+extract`` writes. The bias is VCM = 0.75 V and VC2 = 2.05 V, and the outputs
+are held at VCM. The datasheet Device and quad characterisation gives its
+figures and plots. The runs that name the findings above are listed in the
+table below, all in tests/test_quadchar.py.
+
+========  ==============================================  =================================================
+Finding   Test                                            Result
+========  ==============================================  =================================================
+DR-1      ``test_g_changes_sign_at_vc2``                  G of both quads changes sign within 3 mV of
+                                                          VTUNE = VC2 and is negative below it, at every
+                                                          corner on both netlists
+DR-1      the search cases ``test_search_*``              the bench's secant search stops with an error on
+                                                          a V-shaped map that its window does not bracket
+DR-2      ``test_excess_matches_review``                  F = (ga + gb)/(ga - gb) of the f0 quad at
+                                                          G = w0*C is 2.796 (tt), 2.217 (ss) and 3.823
+                                                          (ff), within 2 % of the review's figures
+DR-5      ``test_ratio_is_unit_ratio``                    G_f0/G_q within 1 % of 10 on both netlists at
+                                                          VC1 - VC2 = 0.5 V and 1.0 V
+DR-11     ``test_hd3_worst_at_ff``,                       HD3 of the f0 quad at 1 Vpp and VC2 - VCM = 1.3 V
+          ``test_hd3_at_design_bias_meets_plan``          is -48.2 dBc (tt), -51.4 dBc (ss) and -45.3 dBc
+                                                          (ff), worst at ff at every VC2 - VCM
+========  ==============================================  =================================================
+
+DR-1 stays partly open because the tune bench of the filter and its search do
+not exist yet, and the search cases above test the bench's own search. DR-2
+stays partly open until the sizer sets the op-amp load current from F*G and
+the op bench measures idd. DR-11 stays partly open because the quad's HD3 is
+not yet a table of the sizer and the thd bench of the filter is not built.
+The HD3 of a single quad at the design bias is above the -50 dBc of the thd
+row at tt and ff, which the test keeps as the strict xfail
+``lanbiquad:misses:quad_hd3_1vpp``. The row itself is measured at the BP
+output, where the architecture expects the quads' third harmonic to be
+attenuated by the filter. The figures come from ``make quadchar`` and
+``python3.11 -m pytest -q tests/test_quadchar.py`` at commit @COMMIT@.
 
 2 Findings of the second review
 ===============================

@@ -24,7 +24,7 @@ at tt, 276.5 uS at ss (C + 10 %) and 226.2 uS at ff (C - 10 %).
 The unit was simulated in triode with the source at VCM = 0.75 V, VDS = 10 mV
 and the bulk at VSS. The table below gives the conductance per volt of gate
 drive (K' times 0.375) and the threshold extrapolated from it, from
-``ngspice -b tests/cases/unit_triode.sp`` at VGS = 2.0 V and 2.6 V, run at
+``ngspice -b tests/cases/unit_triode.sp`` at gate voltages of 2.0 V and 2.6 V, run at
 commit 69faa0d. The deck holds the tt corner. The ss and ff rows come from copies
 of it with the library section and temperature changed to mos_ss at 85 C and
 mos_ff at -40 C.

@@ -61,7 +61,8 @@ def run(deck, folder, includes=()):
     for source in (Path(deck), *map(Path, includes)):
         if not source.is_file():
             raise SimulationError(f"missing input file {source}")
-        shutil.copy(source, folder / source.name)
+        if source.resolve() != (folder / source.name).resolve():
+            shutil.copy(source, folder / source.name)
     try:
         spiceinit = kit.spiceinit()
     except kit.KitError as error:

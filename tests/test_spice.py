@@ -73,3 +73,10 @@ def test_runner_time_out_fails(tmp_path, monkeypatch):
         ".control\ntran 1n 100m\nlet x = 1\nprint x\n.endc\n.end\n")
     with pytest.raises(SimulationError, match="did not finish"):
         run_deck(deck, tmp_path / "run", (), ("x",))
+
+
+def test_runner_takes_a_deck_in_its_own_folder(tmp_path):
+    deck = tmp_path / "inside.sp"
+    deck.write_text("* deck in its run folder\nV1 a 0 1\nR1 a 0 1k\n"
+                    ".control\nop\nlet x = v(a)\nprint x\n.endc\n.end\n")
+    assert run_deck(deck, tmp_path, (), ("x",)) == {"x": 1.0}

@@ -1,0 +1,439 @@
+=====================================
+Device and quad characterisation
+=====================================
+
+1 Design
+========
+
+The filter's quads are Czarnul quads of one sg13_hv_nmos unit with W = 1.5 um,
+L = 4 um and one finger. The f0 quad has ten units in parallel per device and
+the Q quad two parallel strings of two series units, so the unit ratio
+G_f0/G_q is 10. The quads are biased at VCM = 0.75 V and VC2 = 2.05 V, and VC1
+(VTUNE) tunes their conductance G to w0*C for f0 = 1 MHz. The integrating
+capacitors are 40 pF at tt and carry +10 % at ss and -10 % at ff. The corners
+of the design are listed below.
+
+=======  ===========  =====  =====  ==========
+Corner   Temperature  VDD    C      w0*C
+=======  ===========  =====  =====  ==========
+tt       27 C         3.3 V  40 pF  251.33 uS
+ss       85 C         3.0 V  44 pF  276.46 uS
+ff       -40 C        3.6 V  36 pF  226.19 uS
+=======  ===========  =====  =====  ==========
+
+This datasheet gives the gm/ID tables of the two hv devices, the triode
+parameters of the quad unit taken from them, and the simulated behaviour of
+both quad cells on the schematic and on the extracted netlists. The figures
+are drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` from the built
+tables and quad bench results, at commit @COMMIT@.
+
+2 gm/ID tables
+==============
+
+2.1 Grid
+--------
+
+One table file is built for each of sg13_hv_nmos and sg13_hv_pmos. Each holds
+ID, gm, gds, gmb, VT, cgg, cgs and cgd from the PSP operating point at every
+node of the grid below. The capacitances include the gate-source and
+gate-drain overlaps. Voltages are source-referred magnitudes, so the pmos axes
+are VSG, VSD and VBS, and ID is positive for both devices.
+
+===========  ==========================================================================
+Axis         Nodes
+===========  ==========================================================================
+Corner       tt, ss, ff (mos_tt, mos_ss, mos_ff of cornerMOShv.lib)
+Temperature  -40 C, 27 C, 85 C
+W            1.5 um (quad unit), 10 um (op-amp devices), one finger
+L, nmos      0.45, 0.6, 0.8, 1.2, 2, 3, 4, 8 um
+L, pmos      0.40, 0.6, 0.8, 1.2, 2, 3, 4, 8 um
+VSB          0, 0.4, 0.75, 1.25, 2.0 V
+VDS          0, 0.01, 0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.6, 2.0, 2.6, 3.3 V
+VGS          0 to 3.3 V in steps of 50 mV (67 nodes)
+===========  ==========================================================================
+
+This gives 675 360 points per device. Values are stored as float32 rounded to
+10 mantissa bits, a relative error below 4.9e-4, in LZMA members, so the
+files are 5.06 MB (nmos) and 4.76 MB (pmos).
+
+2.2 Build
+---------
+
+``make tables`` runs ``python3.11 -m lanbiquad.gmid -o build/gmid``. Every
+device, corner, temperature and width is one ngspice run, 36 in all, which
+steps L, VSB and VDS and sweeps VGS at each step. The runs are spread over
+one worker per CPU that the process may use. The build was timed with
+``taskset -c 0,1 /usr/bin/time -v python3.11 -m lanbiquad.gmid -o DIR`` into a
+scratch folder, which runs two workers, at commit @COMMIT@.
+
+=====================  ==========
+Measure                Value
+=====================  ==========
+Elapsed time           37.9 s
+User time              63.1 s
+System time            8.4 s
+CPU share              188 %
+Peak resident memory   430 MB
+=====================  ==========
+
+The two files written were byte for byte equal to those in build/gmid. Other
+jobs were running on the machine at the time and may have shared the two
+CPUs.
+
+2.3 Lookup
+----------
+
+``lanbiquad.gmid.Tables.lookup`` interpolates L, VSB, VDS and VGS inside the
+grid and never beyond it. Corner, temperature and width must be nodes. The
+interpolation is piecewise cubic Hermite over log L, sqrt(0.7 V + VSB), VDS
+and VGS. ID is interpolated as log(ID*L/VDS), gds as log(gds*L), and gm and
+gmb as gm/ID and gmb/ID, over the VDS nodes above 0. Below the first of them,
+10 mV, these four are blended linearly in VDS towards their values at the
+VDS = 0 node. The capacitances are interpolated as C/L and VT as it stands.
+gm/ID and ID/W are derived from the stored quantities.
+
+ID is exponential in VGS - VT below threshold, and VT of an nmos moves by
+about 0.13 V between the VSB nodes 0 and 0.4 V. A linear interpolation of ID
+itself put a weak-inversion point between two such nodes near the mean of the
+node currents, up to 94 % above the simulated current (section 2.6).
+
+2.4 Comparison with a direct operating point
+--------------------------------------------
+
+One point of each table that lies off the grid in L, VGS, VDS and VSB is
+compared with an ngspice operating point of the same device at tt 27 C. Both
+devices have W = 10 um and L = 1.6 um. The nmos sits at VGS = 1.125 V,
+VDS = 1.4 V and VSB = 0.2 V, the pmos at VSG = 1.325 V, VSD = 1.4 V and
+VBS = 0.2 V. The decks lift the source off ground, whereas the table sweeps
+hold the source at 0 V and move the bulk. ``test_table_point_against_direct_operating_point`` in
+tests/test_gmid.py holds every quantity within 1 %. The same test runs two
+more nmos points, one in triode between VDS nodes (L = 2.5 um, VGS = 1.525 V,
+VDS = 30 mV, VSB = 0.3 V), held within 1 %, and one in weak inversion
+between VSB nodes (L = 1.4 um, VGS = 0.475 V, VDS = 1.3 V, VSB = 0.2 V),
+where ID, gm and gds are held within 3 %. The values below come from the
+test's decks run through ``lanbiquad.spice.run_deck`` and the lookup at
+commit @COMMIT@.
+
+============  ========  ===========  ===========  =======
+Device        Quantity  Table        Direct       Error
+============  ========  ===========  ===========  =======
+sg13_hv_nmos  ID        67.119 uA    67.002 uA    +0.17 %
+sg13_hv_nmos  gm        296.49 uS    296.36 uS    +0.04 %
+sg13_hv_nmos  gds       1.8670 uS    1.8685 uS    -0.08 %
+sg13_hv_nmos  cgg       54.835 fF    54.818 fF    +0.03 %
+sg13_hv_nmos  cgs       46.078 fF    46.058 fF    +0.04 %
+sg13_hv_nmos  cgd       3.7428 fF    3.7364 fF    +0.17 %
+sg13_hv_pmos  ID        30.340 uA    30.210 uA    +0.43 %
+sg13_hv_pmos  gm        100.96 uS    101.15 uS    -0.19 %
+sg13_hv_pmos  gds       0.16262 uS   0.16178 uS   +0.52 %
+sg13_hv_pmos  cgg       55.283 fF    55.263 fF    +0.04 %
+sg13_hv_pmos  cgs       45.520 fF    45.484 fF    +0.08 %
+sg13_hv_pmos  cgd       1.7611 fF    1.7574 fF    +0.21 %
+============  ========  ===========  ===========  =======
+
+At the triode point every quantity is within 0.04 %. At the weak-inversion
+point ID, gm and gds are 1.7 %, 2.0 % and 1.8 % low, and cgs is 5.6 % high,
+so the test leaves the capacitances of that point out.
+
+2.5 gm/ID in saturation
+-----------------------
+
+The two figures below give gm/ID against ID/W of each device at tt 27 C with
+W = 10 um, VDS = 1.2 V and the bulk at the source, for four lengths, in the
+source-referred magnitudes of the tables. Only table nodes are drawn. A curve
+starts at ID/W = 1 nA/um and ends where VGS - VT reaches VDS - 0.2 V, so every
+point is in saturation. Weak inversion gives gm/ID up to about 28 1/V for the
+nmos and 26 1/V for the pmos.
+
+.. figure:: figures/gmid_nmos.png
+
+   gm/ID of sg13_hv_nmos in saturation, tt 27 C. Drawn by
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit @COMMIT@.
+
+.. figure:: figures/gmid_pmos.png
+
+   gm/ID of sg13_hv_pmos in saturation, tt 27 C. Drawn by
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit @COMMIT@.
+
+2.6 Limits of the lookup
+------------------------
+
+The table below compares the lookup with direct operating points of
+sg13_hv_nmos at tt 27 C and W = 10 um, most of them between VSB nodes. The
+points were run by a scratch script that changed the gate, drain and source
+voltages and L of the deck of section 2.4, at commit @COMMIT@. The script is
+not part of the tests. VT is about 0.65 V at L = 1.6 um and VSB = 0.2 V. The
+last column gives the ID error of the first form of the lookup, which
+interpolated ID itself. It was run by the same script before that form was
+replaced, and that form was never committed.
+
+======  =====  ========  ========  ========  ========  ========  ===========
+L       VSB    VGS       VDS       ID        gm        gds       ID, earlier
+======  =====  ========  ========  ========  ========  ========  ===========
+1.2 um  0 V    0.425 V   1.2 V     +0.09 %   -0.00 %   +0.03 %   +2.98 %
+1.2 um  0.2 V  0.45 V    1.2 V     -0.84 %   -0.95 %   -0.82 %   +94.11 %
+1.2 um  0.2 V  0.55 V    1.2 V     -2.96 %   -4.26 %   -3.33 %   +69.73 %
+1.6 um  0.2 V  0.625 V   1.4 V     -7.23 %   -4.53 %   -9.50 %   +22.50 %
+1.6 um  0.2 V  0.825 V   1.4 V     +1.54 %   +0.22 %   +1.62 %   -0.74 %
+1.6 um  0.2 V  1.125 V   0.375 V   +0.16 %   -0.26 %   -0.53 %   -0.44 %
+1.6 um  0.2 V  1.125 V   0.55 V    +0.08 %   -0.16 %   +2.24 %   -0.27 %
+1.6 um  0.2 V  1.125 V   0.775 V   -0.01 %   -0.21 %   +0.26 %   -0.24 %
+1.6 um  0.2 V  1.625 V   0.775 V   +0.02 %   -0.14 %   -0.03 %   -0.19 %
+1.6 um  0.2 V  1.625 V   1.05 V    -0.02 %   -0.14 %   +0.73 %   -0.10 %
+4.0 um  0.6 V  0.7 V     1.0 V     -1.34 %   -1.16 %   -2.18 %   +7.80 %
+0.6 um  1.0 V  1.0 V     0.5 V     +0.32 %   +0.69 %   +0.95 %   -0.85 %
+2.5 um  0.3 V  0.9 V     5 mV      -1.44 %   -0.62 %   +0.04 %   +0.83 %
+2.5 um  0.3 V  1.5 V     30 mV     -0.03 %   +0.00 %   -0.03 %   -0.11 %
+======  =====  ========  ========  ========  ========  ========  ===========
+
+The largest remaining errors lie near threshold between VSB nodes, where
+log ID bends between the exponential and the square law and the curves of
+neighbouring VSB nodes are shifted by their VT. There ID is up to 7 % low and
+gds up to 10 % low. In strong inversion ID and gm stay within 0.3 % and gds
+within 2.3 %. The quad model of sections 3 and 4.7 reads the tables in
+strong inversion at nodes of W, L, VSB and VDS (1.5 um, 4 um, 0.75 V and 0 V),
+so these limits do not reach it. A sizer that places an op-amp device near
+threshold at a VSB between nodes must allow for them.
+
+3 Triode parameters of the quad unit
+====================================
+
+``lanbiquad.quadmodel.triode_parameters`` takes K' and VT of the quad unit from
+gds of the nmos table at VDS = 0 and two gate drives, VGS = 1.25 V and 1.85 V,
+which are the gate voltages 2.0 V and 2.6 V with the source at VCM. The slope
+of the conductance is K' * W/L, and its zero is VT. The table below gives the
+three design corners with the source at VSB = 0.75 V, the bias of every quad
+unit, read from build/gmid by that function at commit @COMMIT@. The last two
+columns give VT with the source at the bulk and the unit conductance at
+VGS = 1.25 V.
+
+=======  ===========  ============  ===============  =============  =============
+Corner   Temperature  K'            VT, VSB 0.75 V   VT, VSB 0 V    g, VGS 1.25 V
+=======  ===========  ============  ===============  =============  =============
+tt       27 C         138.4 uA/V2   0.865 V          0.644 V        20.00 uS
+ss       85 C          97.0 uA/V2   0.838 V          0.595 V        14.99 uS
+ff       -40 C        219.9 uA/V2   0.910 V          0.720 V        28.06 uS
+=======  ===========  ============  ===============  =============  =============
+
+K' agrees with the note on provisional quad sizes to 0.1 %. The note's
+thresholds come from the chord ID/VDS at VDS = 10 mV, which lies below gds at
+VDS = 0, and are 5 mV to 7 mV higher than those of the tables.
+``test_triode_parameters_against_hand_note`` in tests/test_quadmodel.py fits
+the tables at VDS = 10 mV as the note does and holds both within 2 % of it.
+K' falls by 2 % to 6 % from VSB = 0 to 0.75 V (143.2, 99.2 and 234.0 uA/V2 at
+VSB = 0), so it is always given with its VSB.
+
+The figure below gives K' at VSB = 0.75 V over the three temperatures and VT
+against VSB for every corner and temperature.
+
+.. figure:: figures/triode.png
+
+   K' and VT(VSB) of the sg13_hv_nmos quad unit, W = 1.5 um, L = 4 um, from
+   ``lanbiquad.quadmodel.triode_parameters``. Drawn by
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit @COMMIT@.
+
+4 Quad bench
+============
+
+4.1 Bench
+---------
+
+The deck benches/quad_char.sp holds two czarnul_quad_f0 and one
+czarnul_quad_q, all at VCM = 0.75 V and VC2 = 2.05 V, with their outputs held
+at VCM by voltage sources. For every VC1 of a run list, a 1 kHz AC analysis
+with 1 V differential at the inputs gives G from the differential output
+current and the terminal conductance ga + gb from the current of one input
+source. F is (ga + gb)/G. For the harmonics, the two f0 quads are driven with
+a 1 MHz tone of 1 Vpp and 2 Vpp differential, and a transient of 18 periods
+at 50 steps per period with Gear integration is run. The last 16 periods are
+sampled coherently, and one FFT of the differential output current gives HD2
+and HD3 in dBc. A harmonic counts as resolved when it stands 10 dB above every
+bin that is not a harmonic, and ngspice's own fourier table is kept beside it
+as a cross-check.
+
+``make quadchar`` (``python3.11 -m lanbiquad.quadchar``) sets the deck to each
+corner, tt 27 C, ss 85 C and ff -40 C, and runs it on the schematic netlists
+in cells/ and on the netlists that ``signoff extract`` writes into
+build/extracted. Each corner gets a VTUNE sweep from VC2 - 0.5 V to the
+corner's VDD in 25 mV steps, points at VC1 - VC2 = 0.5 V and 1.0 V for the
+ratio, and one harmonic run at each VC2 - VCM from 1.1 V to 1.6 V in 0.1 V
+steps. Before every harmonic run a secant search tunes VC1 so that G_f0 is
+w0*C to within 1e-6, with VC1 between VC2 + 10 mV and VDD. At ss the list stops
+at 1.4 V, because above about 1.44 V the f0 quad needs VC1 above VDD = 3.0 V.
+The results are written to build/quad/characterisation.json. All figures of
+this section come from that file as written by ``make quadchar`` at commit
+@COMMIT@.
+
+4.2 Tuned point
+---------------
+
+The table below gives the f0 quad tuned to w0*C at the design bias,
+VC2 - VCM = 1.3 V. Headroom is VDD - VC1 at the corner's supply, and F*G is
+the conductance that each quad input presents.
+
+=======  =========  =======  =========  ========  =====  ========
+Corner   Netlist    VC1      VC1 - VC2  Headroom  F      F*G
+=======  =========  =======  =========  ========  =====  ========
+tt       schematic  2.531 V  0.481 V    0.769 V   2.796  702.7 uS
+tt       extracted  2.532 V  0.482 V    0.768 V   2.795  702.4 uS
+ss       schematic  2.832 V  0.782 V    0.168 V   2.217  612.9 uS
+ss       extracted  2.834 V  0.784 V    0.166 V   2.216  612.7 uS
+ff       schematic  2.325 V  0.275 V    1.275 V   3.823  864.8 uS
+ff       extracted  2.326 V  0.276 V    1.274 V   3.821  864.2 uS
+=======  =========  =======  =========  ========  =====  ========
+
+The extracted quads need 0.7 mV to 1.7 mV more VC1 than the schematic ones,
+for the wiring resistance in series with each branch. At ss, VC1 - VC2 is
+82 % of VDD - VC2 on the schematic and 83 % on the extracted netlist. This is
+above the 80 % at which the note on provisional quad sizes placed the ss
+point, from its hand value of 0.760 V.
+
+The figure below gives G of both quads and F of the f0 quad against
+VTUNE - VC2. The thin lines are the table model of section 4.7 at the same
+points. Each corner's w0*C is drawn dotted, and the tuned point is marked.
+
+.. figure:: figures/quad_tuning.png
+
+   G of czarnul_quad_f0 and czarnul_quad_q and F of czarnul_quad_f0 against
+   VTUNE - VC2 at tt 27 C, ss 85 C and ff -40 C, schematic (thick lines),
+   extracted (markers, every fourth point) and table model (thin lines).
+   Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
+   @COMMIT@.
+
+4.3 Sign change of G (DR-1)
+---------------------------
+
+G of both quads changes sign at VTUNE = VC2 and is negative below it, at every
+corner on both netlists. On the schematic the crossing lies at VC2 to within
+1e-14 V. On the extracted netlists it lies 0.7 uV to 1.2 uV above VC2 for the
+f0 quad and 1.7 uV to 2.9 uV above it for the Q quad.
+``test_g_changes_sign_at_vc2`` holds the crossing within 3 mV of VC2. At
+VTUNE - VC2 = -0.5 V the f0 quad gives -210.2 uS (tt), -154.6 uS (ss) and
+-300.6 uS (ff). The magnitude of G thus rises again below VC2, and at ff it
+passes w0*C below VTUNE - VC2 = -0.35 V, inside the sweep. A search that
+wanders below VC2 can therefore find a false root, which is the fault of
+design review DR-1. The bench's own search keeps VC1 at least 10 mV above VC2
+and stops with an error when its window does not bracket the target. DR-1
+stays partly open until the tune bench of the filter and its search exist.
+
+4.4 Excess factor (DR-2)
+------------------------
+
+F = (ga + gb)/G of the f0 quad at the tuned point is 2.796 at tt, 2.217 at ss
+and 3.823 at ff on the schematic. Each op-amp that drives a quad input
+therefore sees F*G, from 612.9 uS at ss to 864.8 uS at ff, and not G, which is
+the fault of design review DR-2. ``test_excess_matches_review`` holds F within
+2 % of the review's figures. F falls as VTUNE rises above VC2. It is 8.9 to
+10.1 at VTUNE - VC2 = 0.1 V and 4.9 to 5.5 at 0.2 V over the three corners
+(figure of section 4.2). DR-2 stays partly open until the sizer sets the
+op-amp load current from F*G and the op bench measures idd.
+
+4.5 Ratio G_f0/G_q (DR-5)
+-------------------------
+
+The unit ratio of the two quads is 10. The table below gives both
+conductances and their ratio at VC1 - VC2 = 0.5 V and 1.0 V.
+
+=======  =========  =========  ==========  ==========  =======  ========
+Corner   Netlist    VC1 - VC2  G_f0        G_q         Ratio    Error
+=======  =========  =========  ==========  ==========  =======  ========
+tt       schematic  0.5 V      260.840 uS  26.0840 uS  10.0000  0.000 %
+tt       schematic  1.0 V      490.094 uS  49.0094 uS  10.0000  0.000 %
+ss       schematic  0.5 V      182.609 uS  18.2609 uS  10.0000  0.000 %
+ss       schematic  1.0 V      341.890 uS  34.1890 uS  10.0000  0.000 %
+ff       schematic  0.5 V      414.971 uS  41.4971 uS  10.0000  0.000 %
+ff       schematic  1.0 V      795.965 uS  79.5965 uS  10.0000  0.000 %
+tt       extracted  0.5 V      260.262 uS  26.0542 uS  9.9893   -0.107 %
+tt       extracted  1.0 V      488.660 uS  48.9355 uS  9.9858   -0.142 %
+ss       extracted  0.5 V      182.314 uS  18.2457 uS  9.9922   -0.078 %
+ss       extracted  1.0 V      341.169 uS  34.1518 uS  9.9898   -0.102 %
+ff       extracted  0.5 V      413.612 uS  41.4270 uS  9.9841   -0.159 %
+ff       extracted  1.0 V      792.421 uS  79.4138 uS  9.9784   -0.216 %
+=======  =========  =========  ==========  ==========  =======  ========
+
+``test_ratio_is_unit_ratio`` holds the ratio within 1 % of 10 on both
+netlists. The extracted error is largest at ff and 1.0 V, where F*G of the f0
+quad is largest, and equals the figures of signoff's ratio bench in the
+design review table, section 1.2. DR-5 is closed.
+
+4.6 Third harmonic (DR-11)
+--------------------------
+
+The table below gives HD3 of the f0 quad on the schematic, tuned to w0*C at
+each VC2 - VCM, for 1 Vpp and 2 Vpp differential at 1 MHz. The ss points
+marked n/a lie beyond the reach of VC1 below VDD.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+VC2 - VCM  tt, 1 Vpp    tt, 2 Vpp    ss, 1 Vpp    ss, 2 Vpp    ff, 1 Vpp    ff, 2 Vpp
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+1.1 V      -43.3 dBc    -27.8 dBc    -46.0 dBc    -30.9 dBc    -41.5 dBc    -26.5 dBc
+1.2 V      -46.2 dBc    -29.9 dBc    -49.1 dBc    -33.4 dBc    -43.9 dBc    -27.7 dBc
+1.3 V      -48.2 dBc    -32.7 dBc    -51.4 dBc    -36.5 dBc    -45.3 dBc    -29.7 dBc
+1.4 V      -49.7 dBc    -35.9 dBc    -53.2 dBc    -40.0 dBc    -46.3 dBc    -32.2 dBc
+1.5 V      -51.1 dBc    -39.0 dBc    n/a          n/a          -47.3 dBc    -34.6 dBc
+1.6 V      -52.5 dBc    -41.7 dBc    n/a          n/a          -48.3 dBc    -36.6 dBc
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The extracted quads give the same HD3 to within 0.06 dB at every point, and
+the fourier table of ngspice agrees with the FFT to within 0.11 dB. HD2 of the
+schematic quads lies at the numerical floor and is not resolved, and that of
+the extracted quads is at most -103.7 dBc. ff is the worst corner at every
+VC2 - VCM that all three corners share, at both swings, on both netlists.
+
+HD3 falls as VC2 rises, while F rises, since both branches then conduct more
+for the same G. The table below gives F of the tuned f0 quad on the schematic
+at each VC2 - VCM.
+
+=========  =====  =====  =====
+VC2 - VCM  tt     ss     ff
+=========  =====  =====  =====
+1.1 V      2.01   1.70   2.52
+1.2 V      2.39   1.95   3.15
+1.3 V      2.80   2.22   3.82
+1.4 V      3.21   2.49   4.53
+1.5 V      3.63   n/a    5.27
+1.6 V      4.05   n/a    6.01
+=========  =====  =====  =====
+
+At the design bias, VC2 - VCM = 1.3 V, and 1 Vpp the HD3 of a single f0 quad
+is -48.2 dBc at tt and -45.3 dBc at ff, above -50 dBc, and -51.4 dBc at ss.
+The filter's thd row, at most -50 dBc at the BP output, is judged by the thd
+bench, which is not built yet, and the architecture expects the filter to
+attenuate the quads' third harmonic. ``test_hd3_at_design_bias_meets_plan``
+keeps the single quad against -50 dBc as the strict xfail
+``lanbiquad:misses:quad_hd3_1vpp``. DR-11 stays partly open until the quad's
+HD3 is a table of the sizer and the thd bench gives its margin.
+
+.. figure:: figures/quad_hd3.png
+
+   HD3 of czarnul_quad_f0 tuned to w0*C against VC2 - VCM at 1 Vpp (solid)
+   and 2 Vpp (dashed), tt 27 C, ss 85 C and ff -40 C, schematic (lines) and
+   extracted (markers). Drawn by ``python3.11 -m lanbiquad.figures -o
+   doc/figures`` at commit @COMMIT@.
+
+4.7 Table model against the bench
+---------------------------------
+
+``lanbiquad.quadmodel.cell_quad`` gives G and F of a quad cell from the unit
+conductance gds of the nmos table at VDS = 0, with the source at VCM. The
+table below compares it with the bench at the bench's tuned VC1 of the f0
+quad. The model figures were computed by that function at commit @COMMIT@,
+as ``test_model_against_bench`` in tests/test_quadchar.py also does. The
+limits are 3 % for G and 5 % for F.
+
+=======  =========  ========  ==========  ==========  =======  =====  =====  =======
+Corner   Netlist    VC1       G bench     G model     Error    F      F      Error
+                                                               bench  model
+=======  =========  ========  ==========  ==========  =======  =====  =====  =======
+tt       schematic  2.5311 V  251.33 uS   251.42 uS   +0.04 %  2.796  2.796  0.00 %
+ss       schematic  2.8322 V  276.46 uS   276.49 uS   +0.01 %  2.217  2.217  0.00 %
+ff       schematic  2.3248 V  226.19 uS   226.33 uS   +0.06 %  3.823  3.820  -0.08 %
+tt       extracted  2.5322 V  251.33 uS   251.97 uS   +0.26 %  2.795  2.792  -0.10 %
+ss       extracted  2.8339 V  276.46 uS   277.02 uS   +0.20 %  2.216  2.215  -0.08 %
+ff       extracted  2.3255 V  226.19 uS   226.95 uS   +0.33 %  3.821  3.813  -0.20 %
+=======  =========  ========  ==========  ==========  =======  =====  =====  =======
+
+The model has no wiring, so against the extracted netlists it is high by the
+small G that the wiring resistance takes, most at ff. All errors lie well
+inside the limits, and the thin model lines of the figure of section 4.2
+cover the bench across the sweep.

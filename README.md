@@ -8,8 +8,10 @@ Q = 10, built from sg13_hv_nmos Czarnul quads, cap_cmim capacitors and two fully
 differential two-stage Miller op-amps.
 
 The project holds the two quad cells (`czarnul_quad_f0`, `czarnul_quad_q`),
-their schematics and layouts, the Tow-Thomas equations, a bench of the quad
-conductance ratio and an own guard-ring check. Both quads are clean in DRC and
+their schematics and layouts, the Tow-Thomas equations, gm/ID tables of
+sg13_hv_nmos and sg13_hv_pmos, a bench that characterises the quads on their
+schematics and extracted netlists, a bench of the quad conductance ratio and an
+own guard-ring check. Both quads are clean in DRC and
 LVS, and signoff holds their extracted conductance ratio within 0.5 % of the
 target Q at every corner. The sizer, the op-amp and the biquad top cell are
 not built yet. Every open item stands in signoff/pending.
@@ -20,14 +22,15 @@ On a fresh machine, from the repository root:
 
 | Command | Does |
 |---|---|
-| `make` | installs the Python packages, then builds the design point from design/biquad.toml, the cell netlists (cells/) and the layouts (build/gds/) |
+| `make` | installs the Python packages, then builds the gm/ID tables (build/gmid/), the design point from design/biquad.toml, the cell netlists (cells/), the layouts (build/gds/), the extracted quads (build/extracted/) and the quad characterisation (build/quad/) |
 | `make test` | the same build, then pytest and `signoff run signoff/biquad.toml` |
 
 Both commands first install the Python packages of requirements.txt into
 `python3.11` and leave the stamp build/setup.stamp, so a fresh machine needs no
 other step. `make setup` runs only that install. `make lock` copies the locked
 specification from the shared folder beside the project. `make check-rings` runs the own guard-ring check on
-the built layouts. `.ci/run` is the CI entry and runs both commands.
+the built layouts. `make figures` draws the plots of the characterisation
+datasheet into doc/figures/ from the built tables and quad bench. `.ci/run` is the CI entry and runs both commands.
 
 ## 2 Sign-off
 
@@ -42,7 +45,7 @@ The flow uses these tools, all present on the project's machines:
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with klayout, numpy, pytest | the package, layouts, tests |
+| Python 3.11 with klayout, numpy, scipy, matplotlib, pytest | the package, layouts, table lookup, plots, tests |
 | IHP SG13G2 kit in $PDK_ROOT | models, PCells, DRC deck |
 | ngspice | simulations |
 | Magic, netgen | LVS and extraction, through signoff |
@@ -61,7 +64,7 @@ lanbiquad/netlist.py writes the netlists.
 | lanbiquad/ | the package: equations, design point, kit facts, netlist writer, layout, checks |
 | design/biquad.toml | the filter target and the provisional quad sizes |
 | cells/ | generated schematics (committed, written by lanbiquad.netlist) |
-| benches/ | ngspice decks that signoff runs at every corner on the extracted cells |
+| benches/ | ngspice decks, those that signoff runs at every corner on the extracted cells and the quad bench that `make quadchar` runs |
 | signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
-| doc/ | design review table (both reviews), flow and step times, hand sizes |
+| doc/ | design review table, flow and step times, hand sizes, device and quad characterisation with its figures |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
