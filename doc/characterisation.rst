@@ -25,7 +25,7 @@ This datasheet gives the gm/ID tables of the two hv devices, the triode
 parameters of the quad unit taken from them, and the simulated behaviour of
 both quad cells on the schematic and on the extracted netlists. The figures
 are drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` from the built
-tables and quad bench results, at commit @COMMIT@.
+tables and quad bench results, at commit bbbcaa0.
 
 2 gm/ID tables
 ==============
@@ -64,21 +64,20 @@ device, corner, temperature and width is one ngspice run, 36 in all, which
 steps L, VSB and VDS and sweeps VGS at each step. The runs are spread over
 one worker per CPU that the process may use. The build was timed with
 ``taskset -c 0,1 /usr/bin/time -v python3.11 -m lanbiquad.gmid -o DIR`` into a
-scratch folder, which runs two workers, at commit @COMMIT@.
+scratch folder of a clean clone, which runs two workers, at commit bbbcaa0.
 
 =====================  ==========
 Measure                Value
 =====================  ==========
-Elapsed time           37.9 s
-User time              63.1 s
-System time            8.4 s
+Elapsed time           41.1 s
+User time              69.0 s
+System time            8.6 s
 CPU share              188 %
-Peak resident memory   430 MB
+Peak resident memory   425 MB
 =====================  ==========
 
-The two files written were byte for byte equal to those in build/gmid. Other
-jobs were running on the machine at the time and may have shared the two
-CPUs.
+The two files written were byte for byte equal to those that ``make tables``
+wrote in the same clone.
 
 2.3 Lookup
 ----------
@@ -112,7 +111,7 @@ VDS = 30 mV, VSB = 0.3 V), held within 1 %, and one in weak inversion
 between VSB nodes (L = 1.4 um, VGS = 0.475 V, VDS = 1.3 V, VSB = 0.2 V),
 where ID, gm and gds are held within 3 %. The values below come from the
 test's decks run through ``lanbiquad.spice.run_deck`` and the lookup at
-commit @COMMIT@.
+commit bbbcaa0.
 
 ============  ========  ===========  ===========  =======
 Device        Quantity  Table        Direct       Error
@@ -148,12 +147,12 @@ nmos and 26 1/V for the pmos.
 .. figure:: figures/gmid_nmos.png
 
    gm/ID of sg13_hv_nmos in saturation, tt 27 C. Drawn by
-   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit @COMMIT@.
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit bbbcaa0.
 
 .. figure:: figures/gmid_pmos.png
 
    gm/ID of sg13_hv_pmos in saturation, tt 27 C. Drawn by
-   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit @COMMIT@.
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit bbbcaa0.
 
 2.6 Limits of the lookup
 ------------------------
@@ -161,7 +160,7 @@ nmos and 26 1/V for the pmos.
 The table below compares the lookup with direct operating points of
 sg13_hv_nmos at tt 27 C and W = 10 um, most of them between VSB nodes. The
 points were run by a scratch script that changed the gate, drain and source
-voltages and L of the deck of section 2.4, at commit @COMMIT@. The script is
+voltages and L of the deck of section 2.4, at commit bbbcaa0. The script is
 not part of the tests. VT is about 0.65 V at L = 1.6 um and VSB = 0.2 V. The
 last column gives the ID error of the first form of the lookup, which
 interpolated ID itself. It was run by the same script before that form was
@@ -203,7 +202,7 @@ gds of the nmos table at VDS = 0 and two gate drives, VGS = 1.25 V and 1.85 V,
 which are the gate voltages 2.0 V and 2.6 V with the source at VCM. The slope
 of the conductance is K' * W/L, and its zero is VT. The table below gives the
 three design corners with the source at VSB = 0.75 V, the bias of every quad
-unit, read from build/gmid by that function at commit @COMMIT@. The last two
+unit, read from build/gmid by that function at commit bbbcaa0. The last two
 columns give VT with the source at the bulk and the unit conductance at
 VGS = 1.25 V.
 
@@ -230,7 +229,7 @@ against VSB for every corner and temperature.
 
    K' and VT(VSB) of the sg13_hv_nmos quad unit, W = 1.5 um, L = 4 um, from
    ``lanbiquad.quadmodel.triode_parameters``. Drawn by
-   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit @COMMIT@.
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit bbbcaa0.
 
 4 Quad bench
 ============
@@ -262,7 +261,7 @@ w0*C to within 1e-6, with VC1 between VC2 + 10 mV and VDD. At ss the list stops
 at 1.4 V, because above about 1.44 V the f0 quad needs VC1 above VDD = 3.0 V.
 The results are written to build/quad/characterisation.json. All figures of
 this section come from that file as written by ``make quadchar`` at commit
-@COMMIT@.
+bbbcaa0.
 
 4.2 Tuned point
 ---------------
@@ -298,7 +297,7 @@ points. Each corner's w0*C is drawn dotted, and the tuned point is marked.
    VTUNE - VC2 at tt 27 C, ss 85 C and ff -40 C, schematic (thick lines),
    extracted (markers, every fourth point) and table model (thin lines).
    Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
-   @COMMIT@.
+   bbbcaa0.
 
 4.3 Sign change of G (DR-1)
 ---------------------------
@@ -409,7 +408,7 @@ HD3 is a table of the sizer and the thd bench gives its margin.
    HD3 of czarnul_quad_f0 tuned to w0*C against VC2 - VCM at 1 Vpp (solid)
    and 2 Vpp (dashed), tt 27 C, ss 85 C and ff -40 C, schematic (lines) and
    extracted (markers). Drawn by ``python3.11 -m lanbiquad.figures -o
-   doc/figures`` at commit @COMMIT@.
+   doc/figures`` at commit bbbcaa0.
 
 4.7 Table model against the bench
 ---------------------------------
@@ -417,7 +416,7 @@ HD3 is a table of the sizer and the thd bench gives its margin.
 ``lanbiquad.quadmodel.cell_quad`` gives G and F of a quad cell from the unit
 conductance gds of the nmos table at VDS = 0, with the source at VCM. The
 table below compares it with the bench at the bench's tuned VC1 of the f0
-quad. The model figures were computed by that function at commit @COMMIT@,
+quad. The model figures were computed by that function at commit bbbcaa0,
 as ``test_model_against_bench`` in tests/test_quadchar.py also does. The
 limits are 3 % for G and 5 % for F.
 

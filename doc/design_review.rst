@@ -172,7 +172,7 @@ row at tt and ff, which the test keeps as the strict xfail
 ``lanbiquad:misses:quad_hd3_1vpp``. The row itself is measured at the BP
 output, where the architecture expects the quads' third harmonic to be
 attenuated by the filter. The figures come from ``make quadchar`` and
-``python3.11 -m pytest -q tests/test_quadchar.py`` at commit @COMMIT@.
+``python3.11 -m pytest -q tests/test_quadchar.py`` at commit bbbcaa0.
 
 2 Findings of the second review
 ===============================

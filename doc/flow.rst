@@ -163,20 +163,27 @@ metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      
 
 The table below gives the measured time of each step of CI, on two cores of
 this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
-5a23220), and of the whole ``.ci/run`` under the same limit with an empty
-HOME.
+bbbcaa0), and of the whole ``.ci/run`` under the same limit with an empty
+HOME. The steps were run one after the other, starting from ``make clean``.
 
 ==================  ==========
 Step                Time
 ==================  ==========
-make setup          1.2 s
-make all            1.0 s
-make pytest         16.7 s
-make signoff        29.8 s
-bash .ci/run        45.4 s
+make setup          1.5 s
+make tables         40.8 s
+make point          0.3 s
+make netlists       0.3 s
+make layout         1.2 s
+make extract        4.0 s
+make quadchar       92.7 s
+make pytest         43.9 s
+make signoff        31.7 s
+bash .ci/run        227.8 s
 ==================  ==========
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so
-they include a build step that does nothing. Inside ``make signoff`` the
-planted faults take the longest, because each one copies the project and
+they include a build step that does nothing. The quad bench is the longest
+step, because each of its 16 harmonic runs per netlist is a transient of 900
+steps, and it runs on both netlists at three corners. Inside ``make signoff``
+the planted faults take the longest, because each one copies the project and
 builds it again. The budget for CI is 60 minutes.
