@@ -6,19 +6,23 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 PYTHON ?= python3.11
+
+.DELETE_ON_ERROR:
 STAMP  := build/setup.stamp
 POINT  := build/design/biquad.json
 QUADS  := czarnul_quad_f0 czarnul_quad_q
 CELLS  := $(QUADS:%=cells/%.spice)
 GDS    := $(QUADS:%=build/gds/%.gds)
 TABLES := build/gmid/sg13_hv_nmos.npz build/gmid/sg13_hv_pmos.npz
+HD3TABLE  := build/gmid/quad_hd3.json
 EXTRACTED := $(QUADS:%=build/extracted/%.spice)
 QUADCHAR  := build/quad/characterisation.json
+PREDICTION := build/design/prediction.json
 FIGURES   := $(addprefix doc/figures/,gmid_nmos.png gmid_pmos.png triode.png quad_tuning.png quad_hd3.png)
 
-.PHONY: all setup lock tables point netlists layout extract quadchar figures check-rings test pytest signoff clean
+.PHONY: all setup lock tables point netlists layout extract quadchar predict figures check-rings test pytest signoff clean
 
-all: tables netlists layout quadchar
+all: tables netlists layout quadchar predict
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -39,10 +43,13 @@ lock:
 # gm/ID tables
 # ------------------------------------------------------------------------------
 
-tables: $(TABLES)
+tables: $(TABLES) $(HD3TABLE)
 
 $(TABLES) &: lanbiquad/gmid.py lanbiquad/spice.py | $(STAMP)
 	$(PYTHON) -m lanbiquad.gmid -o build/gmid
+
+$(HD3TABLE): benches/quad_hd3.sp lanbiquad/quadhd3.py lanbiquad/quadchar.py lanbiquad/spice.py | $(STAMP)
+	$(PYTHON) -m lanbiquad.quadhd3 -o $@
 
 # ------------------------------------------------------------------------------
 # Design point, netlists, layout
@@ -50,13 +57,14 @@ $(TABLES) &: lanbiquad/gmid.py lanbiquad/spice.py | $(STAMP)
 
 point: $(POINT)
 
-$(POINT): design/biquad.toml lanbiquad/design.py | $(STAMP)
-	$(PYTHON) -m lanbiquad point design/biquad.toml -o $@
+$(POINT): design/biquad.toml $(TABLES) $(HD3TABLE) lanbiquad/design.py lanbiquad/sizing.py lanbiquad/budgets.py \
+          lanbiquad/quadmodel.py | $(STAMP)
+	$(PYTHON) -m lanbiquad size design/biquad.toml -o $@
 
 netlists: $(CELLS)
 
 $(CELLS) &: $(POINT) lanbiquad/netlist.py
-	$(PYTHON) -m lanbiquad netlists $(POINT) -o cells
+	$(PYTHON) -m lanbiquad netlists $(POINT) -o cells --bench benches/quad_ratio.sp
 
 layout: $(GDS)
 
@@ -77,8 +85,17 @@ check-rings: $(GDS)
 
 quadchar: $(QUADCHAR)
 
-$(QUADCHAR): $(CELLS) $(EXTRACTED) benches/quad_char.sp lanbiquad/quadchar.py lanbiquad/spice.py
+$(QUADCHAR): $(POINT) $(CELLS) $(EXTRACTED) benches/quad_char.sp lanbiquad/quadchar.py lanbiquad/spice.py
 	$(PYTHON) -m lanbiquad.quadchar -o $@
+
+# ------------------------------------------------------------------------------
+# Prediction check, filter with ideal op-amps
+# ------------------------------------------------------------------------------
+
+predict: $(PREDICTION)
+
+$(PREDICTION): $(POINT) $(CELLS) benches/filter_ideal.sp lanbiquad/predict.py lanbiquad/quadchar.py lanbiquad/spice.py
+	$(PYTHON) -m lanbiquad.predict $(POINT) -o $@
 
 # Plots of the characterisation datasheet, committed, so not part of all
 figures: $(FIGURES)

@@ -7,8 +7,8 @@
 .include ../cells/czarnul_quad_f0.spice
 .include ../cells/czarnul_quad_q.spice
 
-* bias of the design point, unit ratio of the target Q
-.param vcm = 0.75  vc2 = 2.05  ratio_target = 10
+* bias of the design point and target Q, line set by lanbiquad.netlist
+.param vcm = 0.75  vc2 = 2.08  ratio_target = 10
 .csparam ratio_target = {ratio_target}
 .csparam vc2_set = {vc2}
 

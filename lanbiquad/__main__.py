@@ -12,13 +12,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lanbiquad")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    point = commands.add_parser("point", help="design point from the provisional sizes")
-    point.add_argument("target")
-    point.add_argument("-o", "--output", default="build/design/biquad.json")
+    size = commands.add_parser("size", help="size a filter target into a design point")
+    size.add_argument("target")
+    size.add_argument("-o", "--output", default="build/design/biquad.json")
+    size.add_argument("--tables", default="build/gmid", help="folder of the gm/ID and quad HD3 tables")
 
     cells = commands.add_parser("netlists", help="write the cell netlists")
     cells.add_argument("point")
     cells.add_argument("-o", "--output", default="cells")
+    cells.add_argument("--bench", default="benches/quad_ratio.sp", help="deck whose bias line follows the point")
 
     layout = commands.add_parser("layout", help="draw the cell layouts")
     layout.add_argument("point")
@@ -29,13 +31,18 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        if args.command == "point":
-            data = design.load_target(args.target)
-            design.write_point(design.design_point(data), args.output)
+        if args.command == "size":
+            from pathlib import Path
+            from lanbiquad import sizing
+            tables = Path(args.tables)
+            point = sizing.run(args.target, args.output, tables, tables / "quad_hd3.json")
+            print(sizing.report(point))
             print(f"wrote {args.output}")
         elif args.command == "netlists":
-            for path in netlist.write_cells(design.read_point(args.point), args.output):
+            point = design.read_point(args.point)
+            for path in netlist.write_cells(point, args.output):
                 print(f"wrote {path}")
+            print(f"set the bias line of {netlist.write_bench_bias(point, args.bench)}")
         elif args.command == "layout":
             from lanbiquad.layout import quad
             for path in quad.write_cells(design.read_point(args.point), args.output):

@@ -27,13 +27,6 @@ def _number(table, key, where, positive=True):
     return float(value)
 
 
-def _count(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise DesignError(f"{where}.{key}: must be a whole number of at least 1, got {value!r}")
-    return value
-
-
 def load_target(path):
     path = Path(path)
     try:
@@ -54,6 +47,7 @@ def load_target(path):
         raise DesignError(f"{path}: missing table [target]")
     for key in ("f0_hz", "q", "swing_vpp", "dr_db", "idd_ma"):
         _number(target, key, "target")
+    _number(target, "thd_dbc", "target", positive=False)
 
     corners = data.get("corner")
     if not isinstance(corners, list) or not corners:
@@ -62,48 +56,6 @@ def load_target(path):
     if "tt" not in names:
         raise DesignError(f"{path}: corner table has no tt corner")
     return data
-
-
-def design_point(data):
-    """Design point from the provisional hand sizes, until the sizer exists."""
-    hand = data.get("provisional")
-    if not isinstance(hand, dict):
-        raise DesignError("missing table [provisional]")
-
-    unit = {
-        "w_um": _number(hand, "unit_w_um", "provisional"),
-        "l_um": _number(hand, "unit_l_um", "provisional"),
-        "ng": _count(hand, "unit_ng", "provisional"),
-    }
-    if unit["w_um"] < 0.30 or unit["l_um"] < 0.45:
-        raise DesignError("provisional unit below the sg13_hv_nmos minimum (W 0.30 um, L 0.45 um)")
-
-    quads = {}
-    table = hand.get("quad", {})
-    for cell in QUAD_CELLS:
-        if cell not in table:
-            raise DesignError(f"missing table [provisional.quad.{cell}]")
-        entry = table[cell]
-        quads[cell] = {
-            "parallel": _count(entry, "parallel", f"provisional.quad.{cell}"),
-            "series": _count(entry, "series", f"provisional.quad.{cell}"),
-        }
-
-    vcm = _number(hand, "vcm_v", "provisional")
-    vc2 = _number(hand, "vc2_v", "provisional")
-    if vc2 <= vcm:
-        raise DesignError(f"provisional VC2 {vc2} V is not above VCM {vcm} V")
-
-    return {
-        "kit": data["kit"],
-        "source": "provisional hand sizes (design/biquad.toml)",
-        "target": data["target"],
-        "corners": data["corner"],
-        "c_pf": _number(hand, "c_pf", "provisional"),
-        "bias": {"vcm_v": vcm, "vc2_v": vc2},
-        "unit": unit,
-        "quads": quads,
-    }
 
 
 def quad_ratio(point, cell):
@@ -125,7 +77,7 @@ def read_point(path):
         raise DesignError(f"{path}: cannot read ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: not valid JSON ({error})") from None
-    for key in ("kit", "unit", "quads", "bias"):
+    for key in ("kit", "unit", "quads", "bias", "capacitor", "predicted", "corners"):
         if key not in point:
             raise DesignError(f"{path}: design point has no '{key}'")
     if point["kit"] != KIT:

@@ -482,17 +482,22 @@ class Table:
 
     def _current_based(self, quantity, block, coordinates):
         """ID, gm, gds or gmb from log ID and the ratios, blended linearly to the VDS = 0 node."""
-        lengths, vsb, vds, vgs = coordinates
+        lengths, vsb, vds, vgs = (np.asarray(values, dtype=float) for values in coordinates)
         first = self.axes["vds_v"][1]
-        raised = np.maximum(vds, first)
-        points = np.stack([values.ravel() for values in self.coordinates(lengths, vsb, raised, vgs)], axis=-1)
-        log_current = self.logarithmic_interpolator("id", block)(points).reshape(lengths.shape)
-        current = np.exp(log_current) * raised / lengths
-        if quantity == "gds":
-            current = np.exp(self.logarithmic_interpolator("gds", block)(points).reshape(lengths.shape)) / lengths
-        elif quantity != "id":
-            current = current * self.logarithmic_interpolator(quantity, block)(points).reshape(lengths.shape)
-        result = np.array(current, dtype=float)
+        result = np.zeros(lengths.shape)
+
+        # forms over the VDS nodes above 0, at VDS or at the first node above 0
+        lifted = vds > 0
+        if np.any(lifted):
+            raised = np.maximum(vds[lifted], first)
+            points = np.stack(self.coordinates(lengths[lifted], vsb[lifted], raised, vgs[lifted]), axis=-1)
+            if quantity == "gds":
+                values = np.exp(self.logarithmic_interpolator("gds", block)(points)) / lengths[lifted]
+            else:
+                values = np.exp(self.logarithmic_interpolator("id", block)(points)) * raised / lengths[lifted]
+                if quantity != "id":
+                    values = values * self.logarithmic_interpolator(quantity, block)(points)
+            result[lifted] = values
 
         # Below the first VDS node above 0 ID is close to linear in VDS, and at
         # VDS = 0 it is zero, so these points are blended from the VDS = 0 node.

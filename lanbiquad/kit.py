@@ -153,3 +153,67 @@ def load_library():
 
     if LIBRARY not in db.Library.library_names():
         raise KitError(f"kit PCell library {LIBRARY} did not register")
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _si(text, name):
+    """A number of the technology file, '1.5m' or '0.01u', in SI units."""
+    value = str(text).strip().lower()
+    scale = 1.0
+    if value and value[-1] in SUFFIXES:
+        value, scale = value[:-1], SUFFIXES[value[-1]]
+    try:
+        number = float(value) * scale
+    except ValueError:
+        raise KitError(f"kit value {name} = {text!r} is not a number") from None
+    return number
+
+
+def mim():
+    """cap_cmim unit data: area and edge capacitance at cap typ, side limits, grid."""
+    table = _rule_table(technology_json())
+    values = {}
+    for key in ("cmim_caspec", "cmim_cpspec", "cmim_minLW", "cmim_lwd", "cmim_maxC"):
+        if key not in table:
+            raise KitError(f"kit has no {key}")
+        values[key] = _si(table[key], key)
+    return {
+        "area_f_um2":  values["cmim_caspec"] * 1e-12,
+        "edge_f_um":   values["cmim_cpspec"] * 1e-6,
+        "min_side_um": values["cmim_minLW"] * 1e6,
+        "grid_um":     values["cmim_lwd"] * 1e6,
+        "max_c_f":     values["cmim_maxC"],
+    }
+
+
+@functools.cache
+def _cap_sections(path):
+    sections, name = {}, None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".LIB":
+            name = words[1].lower()
+        elif len(words) >= 1 and words[0].upper() == ".ENDL":
+            name = None
+        elif name and line.replace(" ", "").lower().startswith(".paramcap_carea="):
+            expression = line.split("=", 1)[1].strip()
+            product = 1.0
+            for factor in expression.split("*"):
+                product *= _si(factor, f"cap_carea of {name}")
+            sections[name] = product
+    return sections
+
+
+def cap_scale(section):
+    """Area capacitance of a cornerCAP.lib section (cap_wcs) against cap_typ."""
+    sections = _cap_sections(_file("libs.tech", "ngspice", "models", "cornerCAP.lib"))
+    for name in (section, "cap_typ"):
+        if name not in sections:
+            raise KitError(f"cornerCAP.lib has no section {name} with cap_carea")
+    return sections[section] / sections["cap_typ"]

@@ -69,3 +69,28 @@ def write_cells(point, folder):
         path.write_text(quad_netlist(point, cell))
         written.append(path)
     return written
+
+
+# ------------------------------------------------------------------------------
+# Bench bias
+# ------------------------------------------------------------------------------
+
+BENCH_BIAS = ".param vcm = "
+
+
+def bias_line(point):
+    bias = point["bias"]
+    return f"{BENCH_BIAS}{bias['vcm_v']:g}  vc2 = {bias['vc2_v']:g}  ratio_target = {point['target']['q']:g}"
+
+
+def write_bench_bias(point, deck):
+    """Set the bias line of a bench deck to the design point; the rest of the deck is source."""
+    deck = Path(deck)
+    lines = deck.read_text().split("\n")
+    found = [index for index, line in enumerate(lines) if line.startswith(BENCH_BIAS)]
+    if len(found) != 1:
+        raise DesignError(f"{deck}: expected one line starting {BENCH_BIAS!r}, found {len(found)}")
+    lines[found[0]] = bias_line(point)
+    deck.write_text("\n".join(lines))
+    return deck
+

@@ -15,11 +15,11 @@ from pathlib import Path
 
 import numpy
 
-from lanbiquad import KIT, design, spice
+from lanbiquad import KIT, design, kit, spice
 
 ROOT   = Path(__file__).resolve().parent.parent
 DECK   = ROOT / "benches" / "quad_char.sp"
-TARGET = ROOT / "design" / "biquad.toml"
+POINT  = ROOT / "build" / "design" / "biquad.json"
 OUTPUT = ROOT / "build" / "quad" / "characterisation.json"
 
 CELLS = design.QUAD_CELLS
@@ -32,7 +32,7 @@ NETLIST_FOLDERS = {
 }
 
 CORNERS = ("tt", "ss", "ff")
-CAPACITOR_SCALE = {"typ": 1.00, "wcs": 1.10, "bcs": 0.90}
+CAPACITORS = ("typ", "wcs", "bcs")
 
 # G sweep, VTUNE - VC2
 SWEEP_LOW_V     = -0.5
@@ -113,12 +113,12 @@ def netlists(kind, folders=None):
     return paths
 
 
-def conditions(target=TARGET):
-    """Bias, unit ratio and corners from the filter target."""
+def conditions(target=POINT):
+    """Bias, unit ratio and corners from the design point."""
     try:
-        point = design.design_point(design.load_target(target))
+        point = design.read_point(target)
     except design.DesignError as error:
-        raise CharacterisationError(str(error)) from None
+        raise CharacterisationError(f"{error}, run make point") from None
 
     quads = point["quads"]
     f0, q = (quads[cell]["parallel"] / quads[cell]["series"] for cell in CELLS)
@@ -128,9 +128,9 @@ def conditions(target=TARGET):
         if name not in table:
             raise CharacterisationError(f"{target}: no corner {name}")
         entry = table[name]
-        if entry.get("cap") not in CAPACITOR_SCALE:
+        if entry.get("cap") not in CAPACITORS:
             raise CharacterisationError(f"{target}: corner {name} has unknown cap {entry.get('cap')!r}")
-        c_pf = point["c_pf"] * CAPACITOR_SCALE[entry["cap"]]
+        c_pf = point["c_pf"] * kit.cap_scale(f"cap_{entry['cap']}")
         corners[name] = {
             "library": f"mos_{entry['process']}",
             "temp_c": entry["temp"],
@@ -574,7 +574,7 @@ def worst_corners(results, corners):
     return table
 
 
-def characterise(work, target=TARGET, deck=DECK):
+def characterise(work, target=POINT, deck=DECK):
     setup = conditions(target)
     files = {kind: netlists(kind) for kind in NETLIST_FOLDERS}
     if not Path(deck).is_file():

@@ -14,6 +14,7 @@ os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 TABLES = ROOT / "build" / "gmid"
+POINT  = ROOT / "build" / "design" / "biquad.json"
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_design.py   target file and design point
+# test_design.py   target file and design point file
 # ==============================================================================
 
 import json
@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from lanbiquad import design, netlist
+from lanbiquad import design
 
 TARGET = ROOT / "design" / "biquad.toml"
 
@@ -18,12 +18,6 @@ def _write(tmp_path, text):
     path = tmp_path / "target.toml"
     path.write_text(text)
     return path
-
-
-def test_default_target_gives_a_point():
-    point = design.design_point(design.load_target(TARGET))
-    assert point["kit"] == "ihp-sg13g2"
-    assert design.quad_ratio(point, "czarnul_quad_f0") / design.quad_ratio(point, "czarnul_quad_q") == 10
 
 
 def test_wrong_kit_fails(tmp_path):
@@ -42,7 +36,7 @@ def test_garbled_file_fails(tmp_path):
         design.load_target(_write(tmp_path, "kit = \n[target"))
 
 
-@pytest.mark.parametrize("key", ["f0_hz", "q", "swing_vpp"])
+@pytest.mark.parametrize("key", ["f0_hz", "q", "swing_vpp", "dr_db", "idd_ma"])
 @pytest.mark.parametrize("value", ["0.0", "-1.0"])
 def test_bad_target_values_fail(tmp_path, key, value):
     text = TARGET.read_text()
@@ -50,29 +44,6 @@ def test_bad_target_values_fail(tmp_path, key, value):
              for line in text.splitlines()]
     with pytest.raises(design.DesignError, match=key):
         design.load_target(_write(tmp_path, "\n".join(lines)))
-
-
-def test_missing_quad_fails():
-    data = design.load_target(TARGET)
-    del data["provisional"]["quad"]["czarnul_quad_q"]
-    with pytest.raises(design.DesignError, match="czarnul_quad_q"):
-        design.design_point(data)
-
-
-def test_unit_just_below_minimum_length_fails():
-    data = design.load_target(TARGET)
-    data["provisional"]["unit_l_um"] = 0.44
-    with pytest.raises(design.DesignError, match="minimum"):
-        design.design_point(data)
-    data["provisional"]["unit_l_um"] = 0.45
-    design.design_point(data)
-
-
-def test_vc2_not_above_vcm_fails():
-    data = design.load_target(TARGET)
-    data["provisional"]["vc2_v"] = data["provisional"]["vcm_v"]
-    with pytest.raises(design.DesignError, match="not above VCM"):
-        design.design_point(data)
 
 
 def test_garbled_point_fails(tmp_path):
@@ -89,8 +60,22 @@ def test_command_line_error_writes_nothing(tmp_path):
     text = TARGET.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"')
     output = tmp_path / "point.json"
     result = subprocess.run(
-        [sys.executable, "-m", "lanbiquad", "point", str(_write(tmp_path, text)), "-o", str(output)],
+        [sys.executable, "-m", "lanbiquad", "size", str(_write(tmp_path, text)), "-o", str(output)],
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "nokit" in result.stderr
     assert not output.exists()
+
+
+# The target repeats figures of the locked specification, so a drift between
+# the two would size the filter for a row it is not judged by.
+def test_target_matches_locked_rows():
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())["spec"]}
+    target = design.load_target(TARGET)["target"]
+    assert target["dr_db"] == rows["dr"]["min"]
+    assert target["thd_dbc"] == rows["thd"]["max"]
+    assert target["swing_vpp"] == rows["thd"]["at"]["swing"]
+    assert target["idd_ma"] == rows["idd"]["max"]
+    assert rows["f0"]["min"] < target["f0_hz"] < rows["f0"]["max"]
+    assert rows["q"]["min"] < target["q"] < rows["q"]["max"]

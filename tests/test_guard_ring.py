@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, POINT
 from lanbiquad import design, kit
 from lanbiquad.checks import guard_ring
 
@@ -249,7 +249,7 @@ def test_file_judged_with_library_loaded(cases, tmp_path):
 def test_quads_pass(tmp_path, capsys):
     from lanbiquad.layout import quad
 
-    point = design.design_point(design.load_target(TARGET))
+    point = design.read_point(POINT)
     paths = [Path(path) for path in quad.write_cells(point, tmp_path)]
     assert sorted(path.stem for path in paths) == sorted(design.QUAD_CELLS)
     for path in paths:

@@ -10,7 +10,7 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, POINT
 from lanbiquad import design, kit
 from lanbiquad.checks import placement
 from lanbiquad.checks.placement import TOLERANCE_UM
@@ -24,7 +24,7 @@ BUILT  = ROOT / "build" / "gds"
 
 @pytest.fixture(scope="module")
 def point():
-    return design.design_point(design.load_target(TARGET))
+    return design.read_point(POINT)
 
 
 @pytest.fixture(scope="module")

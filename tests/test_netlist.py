@@ -6,15 +6,16 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, POINT
 from lanbiquad import design, netlist
+from lanbiquad.design import DesignError
 
 TARGET = ROOT / "design" / "biquad.toml"
 
 
 @pytest.fixture(scope="module")
 def point():
-    return design.design_point(design.load_target(TARGET))
+    return design.read_point(POINT)
 
 
 @pytest.mark.parametrize("cell", design.QUAD_CELLS)
@@ -29,14 +30,16 @@ def test_no_multiplier_and_one_unit(point, cell):
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert not any(re.search(r"\bm\s*=", line) for line in devices)
     sizes = {line.split(" ", 5)[5] for line in devices}
-    assert sizes == {"sg13_hv_nmos w=1.5u l=4u ng=1"}
+    unit = point["unit"]
+    assert sizes == {f"sg13_hv_nmos w={unit['w_um']:g}u l={unit['l_um']:g}u ng={unit['ng']}"}
 
 
 def test_unit_counts(point):
     f0 = netlist.quad_devices(point, "czarnul_quad_f0")
     q = netlist.quad_devices(point, "czarnul_quad_q")
-    assert len(f0) == 4 * 10
-    assert len(q) == 4 * 2 * 2
+    for cell, devices in (("czarnul_quad_f0", f0), ("czarnul_quad_q", q)):
+        quad = point["quads"][cell]
+        assert len(devices) == 4 * quad["parallel"] * quad["series"]
 
 
 def test_series_strings_run_from_input_to_output(point):
@@ -63,3 +66,17 @@ def test_cross_coupling(point):
 def test_unknown_quad_fails(point):
     with pytest.raises(design.DesignError, match="no quad"):
         netlist.quad_devices(point, "czarnul_quad_x")
+
+
+def test_ratio_bench_runs_at_the_design_bias(point):
+    lines = (ROOT / "benches" / "quad_ratio.sp").read_text().splitlines()
+    assert [line for line in lines if line.startswith(netlist.BENCH_BIAS)] == [netlist.bias_line(point)]
+
+
+@pytest.mark.parametrize("text, count", [("* no bias\n.end\n", 0), (".param vcm = 1\n.param vcm = 2\n", 2)])
+def test_bench_bias_needs_one_line(tmp_path, point, text, count):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(DesignError, match=f"found {count}"):
+        netlist.write_bench_bias(point, deck)
+    assert deck.read_text() == text

@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, POINT
 from lanbiquad import design, kit
 from lanbiquad.checks import placement
 from lanbiquad.checks.placement import TOLERANCE_UM, PlacementError
@@ -227,7 +227,7 @@ def test_layout_without_measure(cases, name, message):
 
 @pytest.fixture(scope="module")
 def point():
-    return design.design_point(design.load_target(TARGET))
+    return design.read_point(POINT)
 
 
 def draw(point, cell, folder):

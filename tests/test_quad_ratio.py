@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, POINT
 from lanbiquad import design
 from lanbiquad.spice import run_deck
 
@@ -27,9 +27,10 @@ FIGURES = (
       for name, unit in (("vc1", "_v"), ("g_f0", "_us"), ("g_q", "_us"), ("err", "_pct"))),
 )
 
-# Unit in triode at tt, from the table of unit data in the note on provisional
-# quad sizes: K' = 138.4 uA/V2 at W/L = 1.5/4, so 51.9 uS per volt of VC1 - VC2.
-UNIT_US_PER_V = 138.4 * 1.5 / 4.0
+# K' of the unit in triode at tt, 138.4 uA/V2, from tests/cases/unit_triode.sp
+# at W/L = 1.5/4. At a shorter L it is higher by a little, which the 2 % bound
+# of the hand comparison takes.
+KPRIME_UA = 138.4
 
 
 def ratio_error(g_f0, g_q, expected):
@@ -64,7 +65,7 @@ def target_q():
 
 @pytest.fixture(scope="module")
 def point():
-    return design.design_point(design.load_target(TARGET))
+    return design.read_point(POINT)
 
 
 @pytest.fixture(scope="module")
@@ -117,7 +118,7 @@ def test_conductance_against_hand_value(runs, point):
     quads = point["quads"]
     for cell, name in zip(CELLS, ("g_f0", "g_q")):
         units = quads[cell]["parallel"] / quads[cell]["series"]
-        hand = units * UNIT_US_PER_V * POINTS["500mv"]
+        hand = units * KPRIME_UA * point["unit"]["w_um"] / point["unit"]["l_um"] * POINTS["500mv"]
         assert figures[f"{name}_500mv_us"] == pytest.approx(hand, rel=0.02), cell
 
 

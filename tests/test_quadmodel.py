@@ -4,7 +4,7 @@
 
 import pytest
 
-from conftest import ROOT, TABLES
+from conftest import ROOT, TABLES, POINT
 from lanbiquad import design, gmid, quadmodel
 from lanbiquad.gmid import TableError
 from lanbiquad.quadmodel import QuadModelError
@@ -28,7 +28,7 @@ HAND_VDS_V = 0.01
 
 @pytest.fixture(scope="module")
 def point():
-    return design.design_point(design.load_target(TARGET))
+    return design.read_point(POINT)
 
 
 def quad(tables, vc1, vc2=VC2, parallel=1, series=1, corner="tt", temp_c=27):
@@ -184,7 +184,7 @@ def test_tuned_vc1_gives_wanted_conductance(tables, point, cell, corner):
     entry = next(item for item in point["corners"] if item["name"] == corner)
     wanted = 2e-4 * design.quad_ratio(point, cell) / 10
     vc1 = quadmodel.cell_vc1(tables, point, cell, corner, wanted)
-    assert VC2 + 0.010 <= vc1 <= entry["vdd"]
+    assert point["bias"]["vc2_v"] + 0.010 <= vc1 <= entry["vdd"]
     assert quadmodel.cell_quad(tables, point, cell, corner, vc1).g_s == pytest.approx(wanted, rel=1e-4)
 
 
@@ -212,7 +212,7 @@ def test_tuning_without_room_fails(tables):
 
 def test_tuning_is_bounded_by_corner_supply(tables, point):
     # 3.0 V at ss; the G that VC1 = 3.2 V would give is out of reach there
-    wanted = quadmodel.quad(tables, "ss", 85, UNIT, 10, 1, VCM, VC2, 3.2).g_s
+    wanted = quadmodel.cell_quad(tables, point, "czarnul_quad_f0", "ss", 3.2).g_s
     with pytest.raises(QuadModelError, match="out of reach"):
         quadmodel.cell_vc1(tables, point, "czarnul_quad_f0", "ss", wanted)
 

@@ -9,8 +9,8 @@ from lanbiquad import equations
 from lanbiquad.spice import run_deck
 
 CASES = ROOT / "tests" / "cases" / "review"
-QUAD_F0 = ROOT / "cells" / "czarnul_quad_f0.spice"
-QUAD_Q = ROOT / "cells" / "czarnul_quad_q.spice"
+QUAD_F0 = CASES / "czarnul_quad_f0.spice"
+QUAD_Q = CASES / "czarnul_quad_q.spice"
 CORNERS = ("tt", "ss", "ff")
 GAINS = (1000000, 1000, 300, 100)
 

@@ -187,7 +187,8 @@ class QuadLayout:
             x0 = start + index * (CONT + CONT_SPACE)
             self.shape(CONT_LAYER, _box(x0, y0, x0 + CONT, y0 + CONT), trans)
         self.shape(METAL1, _box(poly.left, self.pad_metal[0], poly.right, self.pad_metal[1]), trans)
-        return poly.center().x
+        # a gate of an odd count of 5 nm steps has its centre between grid points
+        return _grid(poly.center().x, 5)
 
     def via1(self, x, y, trans, count=1):
         half, land = VIA / 2, VIA_LAND / 2
@@ -201,7 +202,7 @@ class QuadLayout:
     def strip_to_bus(self, strip, x, net, trans):
         # the channel is shared, so find the bus in this row's own frame
         centre = trans.inverted().trans(db.Point(0, int(self.channel_centre[net]))).y
-        middle = strip.center().x + x
+        middle = _grid(strip.center().x + x, 5)
         land = VIA_LAND / 2
         self.shape(METAL1, _box(middle - land, strip.top, middle + land, centre), trans)
         # An f0 unit has a bus strap at each end and a series Q unit at one, so strap
