@@ -100,7 +100,7 @@ $(PREDICTION): $(POINT) $(CELLS) benches/filter_ideal.sp lanbiquad/predict.py la
 # Plots of the characterisation datasheet, committed, so not part of all
 figures: $(FIGURES)
 
-$(FIGURES) &: $(TABLES) $(QUADCHAR) design/biquad.toml lanbiquad/figures.py lanbiquad/quadmodel.py lanbiquad/gmid.py
+$(FIGURES) &: $(TABLES) $(QUADCHAR) $(POINT) lanbiquad/figures.py lanbiquad/quadmodel.py lanbiquad/gmid.py
 	$(PYTHON) -m lanbiquad.figures -o doc/figures
 
 # ------------------------------------------------------------------------------

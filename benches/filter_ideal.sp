@@ -17,6 +17,10 @@
 * on the grid of the tone step, which the coherent window needs.
 .option method=trap interp
 
+* The branch currents of the ideal op-amps stalled the first steps of some tone
+* runs at ss with the default 1 pA current tolerance, so it is 10 pA.
+.option abstol=1e-11
+
 * bias of the design point and the VTUNE of noise and tone runs
 .param vcm = 0.75  vc2 = 2.05  vtune = 2.55
 

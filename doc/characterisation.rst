@@ -6,26 +6,30 @@ Device and quad characterisation
 ========
 
 The filter's quads are Czarnul quads of one sg13_hv_nmos unit with W = 1.5 um,
-L = 4 um and one finger. The f0 quad has ten units in parallel per device and
-the Q quad two parallel strings of two series units, so the unit ratio
-G_f0/G_q is 10. The quads are biased at VCM = 0.75 V and VC2 = 2.05 V, and VC1
+L = 2.865 um and one finger. The f0 quad has ten units in parallel per device
+and the Q quad two parallel strings of two series units, so the unit ratio
+G_f0/G_q is 10. The quads are biased at VCM = 0.75 V and VC2 = 2.08 V, and VC1
 (VTUNE) tunes their conductance G to w0*C for f0 = 1 MHz. The integrating
-capacitors are 40 pF at tt and carry +10 % at ss and -10 % at ff. The corners
-of the design are listed below.
+capacitors C1 and C2 are 53 MIM units of 25.77 um by 25.77 um on each side,
+53.01 pF at cap typ, and carry +10 % at ss (cap wcs) and -10 % at ff
+(cap bcs). These sizes form the design point that ``make point``
+(``python3.11 -m lanbiquad size design/biquad.toml``) writes to
+build/design/biquad.json at commit 039c3f8. The corners of the design are
+listed below.
 
-=======  ===========  =====  =====  ==========
-Corner   Temperature  VDD    C      w0*C
-=======  ===========  =====  =====  ==========
-tt       27 C         3.3 V  40 pF  251.33 uS
-ss       85 C         3.0 V  44 pF  276.46 uS
-ff       -40 C        3.6 V  36 pF  226.19 uS
-=======  ===========  =====  =====  ==========
+=======  ===========  =====  ========  ==========
+Corner   Temperature  VDD    C         w0*C
+=======  ===========  =====  ========  ==========
+tt       27 C         3.3 V  53.01 pF  333.10 uS
+ss       85 C         3.0 V  58.32 pF  366.41 uS
+ff       -40 C        3.6 V  47.71 pF  299.79 uS
+=======  ===========  =====  ========  ==========
 
 This datasheet gives the gm/ID tables of the two hv devices, the triode
 parameters of the quad unit taken from them, and the simulated behaviour of
 both quad cells on the schematic and on the extracted netlists. The figures
 are drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` from the built
-tables and quad bench results, at commit bbbcaa0.
+tables, design point and quad bench results, at commit 039c3f8.
 
 2 gm/ID tables
 ==============
@@ -147,12 +151,12 @@ nmos and 26 1/V for the pmos.
 .. figure:: figures/gmid_nmos.png
 
    gm/ID of sg13_hv_nmos in saturation, tt 27 C. Drawn by
-   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit bbbcaa0.
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit 039c3f8.
 
 .. figure:: figures/gmid_pmos.png
 
    gm/ID of sg13_hv_pmos in saturation, tt 27 C. Drawn by
-   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit bbbcaa0.
+   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit 039c3f8.
 
 2.6 Limits of the lookup
 ------------------------
@@ -190,9 +194,11 @@ log ID bends between the exponential and the square law and the curves of
 neighbouring VSB nodes are shifted by their VT. There ID is up to 7 % low and
 gds up to 10 % low. In strong inversion ID and gm stay within 0.3 % and gds
 within 2.3 %. The quad model of sections 3 and 4.7 reads the tables in
-strong inversion at nodes of W, L, VSB and VDS (1.5 um, 4 um, 0.75 V and 0 V),
-so these limits do not reach it. A sizer that places an op-amp device near
-threshold at a VSB between nodes must allow for them.
+strong inversion at nodes of W, VSB and VDS (1.5 um, 0.75 V and 0 V) and at
+the design's L = 2.865 um, between the L nodes 2 um and 3 um, so these limits
+do not reach it. Its G lies within 0.05 % of the schematic bench (section 4.7).
+A sizer that places an op-amp device near threshold at a VSB between nodes
+must allow for them.
 
 3 Triode parameters of the quad unit
 ====================================
@@ -201,35 +207,61 @@ threshold at a VSB between nodes must allow for them.
 gds of the nmos table at VDS = 0 and two gate drives, VGS = 1.25 V and 1.85 V,
 which are the gate voltages 2.0 V and 2.6 V with the source at VCM. The slope
 of the conductance is K' * W/L, and its zero is VT. The table below gives the
-three design corners with the source at VSB = 0.75 V, the bias of every quad
-unit, read from build/gmid by that function at commit bbbcaa0. The last two
-columns give VT with the source at the bulk and the unit conductance at
-VGS = 1.25 V.
+unit of the design point, W = 1.5 um and L = 2.865 um, at the three design
+corners with the source at VSB = 0.75 V, the bias of every quad unit, read
+from build/gmid by that function at commit 039c3f8. L lies between table
+nodes and is interpolated over log L (section 2.3). The last two columns give
+VT with the source at the bulk and the unit conductance at VGS = 1.25 V.
 
 =======  ===========  ============  ===============  =============  =============
 Corner   Temperature  K'            VT, VSB 0.75 V   VT, VSB 0 V    g, VGS 1.25 V
 =======  ===========  ============  ===============  =============  =============
-tt       27 C         138.4 uA/V2   0.865 V          0.644 V        20.00 uS
-ss       85 C          97.0 uA/V2   0.838 V          0.595 V        14.99 uS
-ff       -40 C        219.9 uA/V2   0.910 V          0.720 V        28.06 uS
+tt       27 C         139.8 uA/V2   0.860 V          0.638 V        28.53 uS
+ss       85 C          98.1 uA/V2   0.837 V          0.595 V        21.22 uS
+ff       -40 C        222.0 uA/V2   0.901 V          0.706 V        40.51 uS
 =======  ===========  ============  ===============  =============  =============
 
-K' agrees with the note on provisional quad sizes to 0.1 %. The note's
-thresholds come from the chord ID/VDS at VDS = 10 mV, which lies below gds at
-VDS = 0, and are 5 mV to 7 mV higher than those of the tables.
-``test_triode_parameters_against_hand_note`` in tests/test_quadmodel.py fits
-the tables at VDS = 10 mV as the note does and holds both within 2 % of it.
-K' falls by 2 % to 6 % from VSB = 0 to 0.75 V (143.2, 99.2 and 234.0 uA/V2 at
-VSB = 0), so it is always given with its VSB.
+K' falls by 1.9 % to 4.7 % from VSB = 0 to 0.75 V (143.4, 99.9 and
+232.9 uA/V2 at VSB = 0), so it is always given with its VSB.
+
+The tables are checked against a fixed reference unit of W = 1.5 um and
+L = 4 um, the deck tests/cases/unit_triode.sp. It holds the unit with the
+source at VCM = 0.75 V, the bulk at VSS and VDS = 10 mV, and it gives the
+chord ID/VDS at gate voltages of 2.0 V and 2.6 V. The deck was run through
+``lanbiquad.spice.run`` at tt and, in copies with the library section and
+temperature changed to mos_ss at 85 C and mos_ff at -40 C, at ss and ff, at
+commit 039c3f8. The table below compares it with ``unit_conductance`` and
+``triode_parameters`` at L = 4 um and VDS = 10 mV, which take the same chord
+and the same fit from the tables.
+
+=======  ===========  =========  =========  ============  ============  ========  ========
+Corner   Temperature  g, deck    g, tables  K', deck      K', tables    VT, deck  VT,
+                                                                                  tables
+=======  ===========  =========  =========  ============  ============  ========  ========
+tt       27 C         19.682 uS  19.686 uS  138.41 uA/V2  138.30 uA/V2  0.8708 V  0.8704 V
+ss       85 C         14.757 uS  14.761 uS   97.02 uA/V2   96.96 uA/V2  0.8444 V  0.8440 V
+ff       -40 C        27.577 uS  27.567 uS  219.69 uA/V2  219.79 uA/V2  0.9153 V  0.9155 V
+=======  ===========  =========  =========  ============  ============  ========  ========
+
+g and K' of the tables agree with the deck to 0.08 % and VT to 0.4 mV. At
+VDS = 0, where the fit of this section is made, K' of the reference unit lies
+within 0.11 % of the deck's, and VT is 5.5 mV to 6.7 mV lower, because the
+chord at VDS = 10 mV lies below gds at VDS = 0.
+``test_triode_parameters_against_hand_note`` in tests/test_quadmodel.py
+repeats the fit at L = 4 um and VDS = 10 mV and holds K' and VT within 2 % of
+the unit data it lists for this deck. The design unit has 0.9 % to 1.2 % more
+K' than the reference unit and a VT 1.0 mV to 8.4 mV lower, both at VDS = 0.
 
 The figure below gives K' at VSB = 0.75 V over the three temperatures and VT
 against VSB for every corner and temperature.
 
 .. figure:: figures/triode.png
 
-   K' and VT(VSB) of the sg13_hv_nmos quad unit, W = 1.5 um, L = 4 um, from
-   ``lanbiquad.quadmodel.triode_parameters``. Drawn by
-   ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit bbbcaa0.
+   K' and VT(VSB) of the sg13_hv_nmos quad unit of the design point,
+   W = 1.5 um, L = 2.865 um, from ``lanbiquad.quadmodel.triode_parameters``.
+   The title of the plot still reads L = 4 um, which the generator holds as
+   fixed text. Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at
+   commit 039c3f8.
 
 4 Quad bench
 ============
@@ -238,54 +270,60 @@ against VSB for every corner and temperature.
 ---------
 
 The deck benches/quad_char.sp holds two czarnul_quad_f0 and one
-czarnul_quad_q, all at VCM = 0.75 V and VC2 = 2.05 V, with their outputs held
-at VCM by voltage sources. For every VC1 of a run list, a 1 kHz AC analysis
-with 1 V differential at the inputs gives G from the differential output
-current and the terminal conductance ga + gb from the current of one input
-source. F is (ga + gb)/G. For the harmonics, the two f0 quads are driven with
-a 1 MHz tone of 1 Vpp and 2 Vpp differential, and a transient of 18 periods
-at 50 steps per period with Gear integration is run. The last 16 periods are
-sampled coherently, and one FFT of the differential output current gives HD2
-and HD3 in dBc. A harmonic counts as resolved when it stands 10 dB above every
-bin that is not a harmonic, and ngspice's own fourier table is kept beside it
-as a cross-check.
+czarnul_quad_q, all at the design's VCM = 0.75 V and VC2 = 2.08 V, with their
+outputs held at VCM by voltage sources. For every VC1 of a run list, a 1 kHz
+AC analysis with 1 V differential at the inputs gives G from the differential
+output current and the terminal conductance ga + gb from the current of one
+input source. F is (ga + gb)/G. For the harmonics, the two f0 quads are driven
+with a 1 MHz tone of 1 Vpp and 2 Vpp differential, and a transient of 18
+periods at 50 steps per period with Gear integration is run. The last 16
+periods are sampled coherently, and one FFT of the differential output
+current gives HD2 and HD3 in dBc. A harmonic counts as resolved when it stands
+10 dB above every bin that is not a harmonic, and ngspice's own fourier table
+is kept beside it as a cross-check.
 
-``make quadchar`` (``python3.11 -m lanbiquad.quadchar``) sets the deck to each
+``make quadchar`` (``python3.11 -m lanbiquad.quadchar``) reads the bias, the
+unit counts and the capacitors from the design point, sets the deck to each
 corner, tt 27 C, ss 85 C and ff -40 C, and runs it on the schematic netlists
 in cells/ and on the netlists that ``signoff extract`` writes into
 build/extracted. Each corner gets a VTUNE sweep from VC2 - 0.5 V to the
 corner's VDD in 25 mV steps, points at VC1 - VC2 = 0.5 V and 1.0 V for the
 ratio, and one harmonic run at each VC2 - VCM from 1.1 V to 1.6 V in 0.1 V
-steps. Before every harmonic run a secant search tunes VC1 so that G_f0 is
-w0*C to within 1e-6, with VC1 between VC2 + 10 mV and VDD. At ss the list stops
-at 1.4 V, because above about 1.44 V the f0 quad needs VC1 above VDD = 3.0 V.
-The results are written to build/quad/characterisation.json. All figures of
-this section come from that file as written by ``make quadchar`` at commit
-bbbcaa0.
+steps and at the design's 1.33 V. Before every harmonic run a secant search
+tunes VC1 so that G_f0 is w0*C to within 1e-6, with VC1 between VC2 + 10 mV
+and VDD. At ss the list stops at 1.4 V, where the tuned VC1 already lies
+within 100 mV of VDD = 3.0 V. The results are written to
+build/quad/characterisation.json. All bench figures of this section come from
+that file as written by ``make quadchar`` at commit 039c3f8.
 
 4.2 Tuned point
 ---------------
 
 The table below gives the f0 quad tuned to w0*C at the design bias,
-VC2 - VCM = 1.3 V. Headroom is VDD - VC1 at the corner's supply, and F*G is
-the conductance that each quad input presents.
+VC2 - VCM = 1.33 V, from ``make quadchar`` at commit 039c3f8. Headroom is
+VDD - VC1 at the corner's supply, and F*G is the conductance that each quad
+input presents.
 
-=======  =========  =======  =========  ========  =====  ========
+=======  =========  =======  =========  ========  =====  =========
 Corner   Netlist    VC1      VC1 - VC2  Headroom  F      F*G
-=======  =========  =======  =========  ========  =====  ========
-tt       schematic  2.531 V  0.481 V    0.769 V   2.796  702.7 uS
-tt       extracted  2.532 V  0.482 V    0.768 V   2.795  702.4 uS
-ss       schematic  2.832 V  0.782 V    0.168 V   2.217  612.9 uS
-ss       extracted  2.834 V  0.784 V    0.166 V   2.216  612.7 uS
-ff       schematic  2.325 V  0.275 V    1.275 V   3.823  864.8 uS
-ff       extracted  2.326 V  0.276 V    1.274 V   3.821  864.2 uS
-=======  =========  =======  =========  ========  =====  ========
+=======  =========  =======  =========  ========  =====  =========
+tt       schematic  2.533 V  0.453 V    0.767 V   3.065  1020.8 uS
+tt       extracted  2.534 V  0.454 V    0.766 V   3.062  1020.1 uS
+ss       schematic  2.816 V  0.736 V    0.184 V   2.386  874.3 uS
+ss       extracted  2.818 V  0.738 V    0.182 V   2.385  873.9 uS
+ff       schematic  2.336 V  0.256 V    1.264 V   4.299  1288.8 uS
+ff       extracted  2.337 V  0.257 V    1.263 V   4.294  1287.4 uS
+=======  =========  =======  =========  ========  =====  =========
 
-The extracted quads need 0.7 mV to 1.7 mV more VC1 than the schematic ones,
-for the wiring resistance in series with each branch. At ss, VC1 - VC2 is
-82 % of VDD - VC2 on the schematic and 83 % on the extracted netlist. This is
-above the 80 % at which the note on provisional quad sizes placed the ss
-point, from its hand value of 0.760 V.
+The schematic VC1 lies within 0.16 mV of the VC1 that the sizer predicts from
+the tables. The extracted quads need 1.0 mV to 2.2 mV more VC1 than the
+schematic ones, for the wiring resistance in series with each branch. At ss,
+VC1 - VC2 is 80.01 % of VDD - VC2 on the schematic and 80.24 % on the
+extracted netlist. The sizer placed the ss point at 79.99 % of that room
+(window_used of the corner table of the design point), inside the 80 % of the
+architecture, section 4.3. The bench needs 0.16 mV more VC1 than the sizer on
+the schematic and 2.3 mV more on the extracted netlist, which puts both bench
+points just past that 80 %.
 
 The figure below gives G of both quads and F of the f0 quad against
 VTUNE - VC2. The thin lines are the table model of section 4.7 at the same
@@ -297,19 +335,19 @@ points. Each corner's w0*C is drawn dotted, and the tuned point is marked.
    VTUNE - VC2 at tt 27 C, ss 85 C and ff -40 C, schematic (thick lines),
    extracted (markers, every fourth point) and table model (thin lines).
    Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
-   bbbcaa0.
+   039c3f8.
 
 4.3 Sign change of G (DR-1)
 ---------------------------
 
 G of both quads changes sign at VTUNE = VC2 and is negative below it, at every
 corner on both netlists. On the schematic the crossing lies at VC2 to within
-1e-14 V. On the extracted netlists it lies 0.7 uV to 1.2 uV above VC2 for the
-f0 quad and 1.7 uV to 2.9 uV above it for the Q quad.
+1e-15 V. On the extracted netlists it lies 0.7 uV to 1.2 uV above VC2 for the
+f0 quad and 1.8 uV to 3.2 uV above it for the Q quad.
 ``test_g_changes_sign_at_vc2`` holds the crossing within 3 mV of VC2. At
-VTUNE - VC2 = -0.5 V the f0 quad gives -210.2 uS (tt), -154.6 uS (ss) and
--300.6 uS (ff). The magnitude of G thus rises again below VC2, and at ff it
-passes w0*C below VTUNE - VC2 = -0.35 V, inside the sweep. A search that
+VTUNE - VC2 = -0.5 V the f0 quad gives -312.5 uS (tt), -227.8 uS (ss) and
+-454.4 uS (ff). The magnitude of G thus rises again below VC2, and at ff it
+passes w0*C below VTUNE - VC2 = -0.29 V, inside the sweep. A search that
 wanders below VC2 can therefore find a false root, which is the fault of
 design review DR-1. The bench's own search keeps VC1 at least 10 mV above VC2
 and stops with an error when its window does not bracket the target. DR-1
@@ -318,65 +356,67 @@ stays partly open until the tune bench of the filter and its search exist.
 4.4 Excess factor (DR-2)
 ------------------------
 
-F = (ga + gb)/G of the f0 quad at the tuned point is 2.796 at tt, 2.217 at ss
-and 3.823 at ff on the schematic. Each op-amp that drives a quad input
-therefore sees F*G, from 612.9 uS at ss to 864.8 uS at ff, and not G, which is
-the fault of design review DR-2. ``test_excess_matches_review`` holds F within
-2 % of the review's figures. F falls as VTUNE rises above VC2. It is 8.9 to
-10.1 at VTUNE - VC2 = 0.1 V and 4.9 to 5.5 at 0.2 V over the three corners
-(figure of section 4.2). DR-2 stays partly open until the sizer sets the
-op-amp load current from F*G and the op bench measures idd.
+F = (ga + gb)/G of the f0 quad at the tuned point is 3.065 at tt, 2.386 at ss
+and 4.299 at ff on the schematic. Each op-amp that drives a quad input
+therefore sees F*G, from 874.3 uS at ss to 1288.8 uS at ff, and not G, which
+is the fault of design review DR-2. ``test_excess_matches_sizer`` holds F
+within 2 % of the F that the sizer predicts, and the bench agrees with it to
+0.02 %. F falls as VTUNE rises above VC2. It is 9.6 to 10.7 at
+VTUNE - VC2 = 0.1 V and 5.2 to 5.8 at 0.2 V over the three corners (figure of
+section 4.2). DR-2 stays partly open until the op-amp load current is tested
+against a quad operating point and the op bench measures idd.
 
 4.5 Ratio G_f0/G_q (DR-5)
 -------------------------
 
 The unit ratio of the two quads is 10. The table below gives both
-conductances and their ratio at VC1 - VC2 = 0.5 V and 1.0 V.
+conductances and their ratio at VC1 - VC2 = 0.5 V and 1.0 V, from
+``make quadchar`` at commit 039c3f8.
 
-=======  =========  =========  ==========  ==========  =======  ========
-Corner   Netlist    VC1 - VC2  G_f0        G_q         Ratio    Error
-=======  =========  =========  ==========  ==========  =======  ========
-tt       schematic  0.5 V      260.840 uS  26.0840 uS  10.0000  0.000 %
-tt       schematic  1.0 V      490.094 uS  49.0094 uS  10.0000  0.000 %
-ss       schematic  0.5 V      182.609 uS  18.2609 uS  10.0000  0.000 %
-ss       schematic  1.0 V      341.890 uS  34.1890 uS  10.0000  0.000 %
-ff       schematic  0.5 V      414.971 uS  41.4971 uS  10.0000  0.000 %
-ff       schematic  1.0 V      795.965 uS  79.5965 uS  10.0000  0.000 %
-tt       extracted  0.5 V      260.262 uS  26.0542 uS  9.9893   -0.107 %
-tt       extracted  1.0 V      488.660 uS  48.9355 uS  9.9858   -0.142 %
-ss       extracted  0.5 V      182.314 uS  18.2457 uS  9.9922   -0.078 %
-ss       extracted  1.0 V      341.169 uS  34.1518 uS  9.9898   -0.102 %
-ff       extracted  0.5 V      413.612 uS  41.4270 uS  9.9841   -0.159 %
-ff       extracted  1.0 V      792.421 uS  79.4138 uS  9.9784   -0.216 %
-=======  =========  =========  ==========  ==========  =======  ========
+=======  =========  =========  ===========  ===========  =======  ========
+Corner   Netlist    VC1 - VC2  G_f0         G_q          Ratio    Error
+=======  =========  =========  ===========  ===========  =======  ========
+tt       schematic  0.5 V      366.413 uS   36.6413 uS   10.0000  0.000 %
+tt       schematic  1.0 V      681.773 uS   68.1773 uS   10.0000  0.000 %
+ss       schematic  0.5 V      256.545 uS   25.6545 uS   10.0000  0.000 %
+ss       schematic  1.0 V      477.025 uS   47.7025 uS   10.0000  0.000 %
+ff       schematic  0.5 V      585.298 uS   58.5298 uS   10.0000  0.000 %
+ff       schematic  1.0 V      1105.061 uS  110.5061 uS  10.0000  0.000 %
+tt       extracted  0.5 V      365.261 uS   36.5797 uS   9.9853   -0.147 %
+tt       extracted  1.0 V      678.990 uS   68.0287 uS   9.9809   -0.191 %
+ss       extracted  0.5 V      255.959 uS   25.6232 uS   9.9894   -0.106 %
+ss       extracted  1.0 V      475.624 uS   47.6277 uS   9.9863   -0.137 %
+ff       extracted  0.5 V      582.551 uS   58.3830 uS   9.9781   -0.219 %
+ff       extracted  1.0 V      1098.176 uS  110.1383 uS  9.9709   -0.291 %
+=======  =========  =========  ===========  ===========  =======  ========
 
 ``test_ratio_is_unit_ratio`` holds the ratio within 1 % of 10 on both
-netlists. The extracted error is largest at ff and 1.0 V, where F*G of the f0
-quad is largest, and equals the figures of signoff's ratio bench in the
-design review table, section 1.2. DR-5 is closed.
+netlists. The extracted error is largest at ff and 1.0 V, where G and F*G of
+the f0 quad are largest. DR-5 is closed.
 
 4.6 Third harmonic (DR-11)
 --------------------------
 
 The table below gives HD3 of the f0 quad on the schematic, tuned to w0*C at
 each VC2 - VCM, for 1 Vpp and 2 Vpp differential at 1 MHz. The ss points
-marked n/a lie beyond the reach of VC1 below VDD.
+marked n/a were not run (section 4.1).
 
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 VC2 - VCM  tt, 1 Vpp    tt, 2 Vpp    ss, 1 Vpp    ss, 2 Vpp    ff, 1 Vpp    ff, 2 Vpp
 =========  ===========  ===========  ===========  ===========  ===========  ===========
-1.1 V      -43.3 dBc    -27.8 dBc    -46.0 dBc    -30.9 dBc    -41.5 dBc    -26.5 dBc
-1.2 V      -46.2 dBc    -29.9 dBc    -49.1 dBc    -33.4 dBc    -43.9 dBc    -27.7 dBc
-1.3 V      -48.2 dBc    -32.7 dBc    -51.4 dBc    -36.5 dBc    -45.3 dBc    -29.7 dBc
-1.4 V      -49.7 dBc    -35.9 dBc    -53.2 dBc    -40.0 dBc    -46.3 dBc    -32.2 dBc
-1.5 V      -51.1 dBc    -39.0 dBc    n/a          n/a          -47.3 dBc    -34.6 dBc
-1.6 V      -52.5 dBc    -41.7 dBc    n/a          n/a          -48.3 dBc    -36.6 dBc
+1.1 V      -42.8 dBc    -27.1 dBc    -45.7 dBc    -30.1 dBc    -40.6 dBc    -25.8 dBc
+1.2 V      -46.4 dBc    -29.2 dBc    -49.4 dBc    -32.6 dBc    -43.6 dBc    -27.0 dBc
+1.3 V      -48.8 dBc    -31.9 dBc    -52.2 dBc    -35.7 dBc    -45.5 dBc    -29.0 dBc
+1.33 V     -49.4 dBc    -32.9 dBc    -52.8 dBc    -36.8 dBc    -45.9 dBc    -29.7 dBc
+1.4 V      -50.6 dBc    -35.2 dBc    -54.2 dBc    -39.4 dBc    -46.8 dBc    -31.5 dBc
+1.5 V      -52.1 dBc    -38.6 dBc    n/a          n/a          -47.9 dBc    -34.0 dBc
+1.6 V      -53.4 dBc    -41.8 dBc    n/a          n/a          -48.9 dBc    -36.4 dBc
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 
-The extracted quads give the same HD3 to within 0.06 dB at every point, and
+The extracted quads give the same HD3 to within 0.1 dB at every point, and
 the fourier table of ngspice agrees with the FFT to within 0.11 dB. HD2 of the
 schematic quads lies at the numerical floor and is not resolved, and that of
-the extracted quads is at most -103.7 dBc. ff is the worst corner at every
+the extracted quads is at most -104.0 dBc. ff is the worst corner at every
 VC2 - VCM that all three corners share, at both swings, on both netlists.
 
 HD3 falls as VC2 rises, while F rises, since both branches then conduct more
@@ -386,29 +426,38 @@ at each VC2 - VCM.
 =========  =====  =====  =====
 VC2 - VCM  tt     ss     ff
 =========  =====  =====  =====
-1.1 V      2.01   1.70   2.52
-1.2 V      2.39   1.95   3.15
-1.3 V      2.80   2.22   3.82
-1.4 V      3.21   2.49   4.53
-1.5 V      3.63   n/a    5.27
-1.6 V      4.05   n/a    6.01
+1.1 V      2.08   1.75   2.66
+1.2 V      2.50   2.02   3.34
+1.3 V      2.93   2.30   4.07
+1.33 V     3.06   2.39   4.30
+1.4 V      3.38   2.59   4.84
+1.5 V      3.83   n/a    5.62
+1.6 V      4.27   n/a    6.41
 =========  =====  =====  =====
 
-At the design bias, VC2 - VCM = 1.3 V, and 1 Vpp the HD3 of a single f0 quad
-is -48.2 dBc at tt and -45.3 dBc at ff, above -50 dBc, and -51.4 dBc at ss.
-The filter's thd row, at most -50 dBc at the BP output, is judged by the thd
-bench, which is not built yet, and the architecture expects the filter to
-attenuate the quads' third harmonic. ``test_hd3_at_design_bias_meets_plan``
-keeps the single quad against -50 dBc as the strict xfail
-``lanbiquad:misses:quad_hd3_1vpp``. DR-11 stays partly open until the quad's
-HD3 is a table of the sizer and the thd bench gives its margin.
+At the design's VC2 - VCM = 1.33 V and 1 Vpp the HD3 of a single f0 quad is
+-49.4 dBc at tt and -45.9 dBc at ff, above -50 dBc, and -52.8 dBc at ss. The
+extracted quads give the same to within 0.05 dB.
+``test_hd3_at_design_bias_meets_plan`` keeps the single quad against -50 dBc
+as the strict xfail ``lanbiquad:misses:quad_hd3_1vpp``, and this listed miss
+now reads the design's VC2 - VCM from the design point.
+
+The filter's thd row, at most -50 dBc, is judged at the BP output, where the
+filter attenuates the quads' third harmonic. The prediction bench runs the
+filter with ideal op-amps and the schematic quads. ``make predict``
+(``python3.11 -m lanbiquad.predict``) at commit 039c3f8 wrote its results to
+build/design/prediction.json, which gives a BP HD3 at 1 Vpp of -63.6 dBc at
+tt, -66.5 dBc at ss and -60.7 dBc at ff, 13.7 dB to 14.8 dB below the single
+f0 quad. The thd row is judged on these figures until the thd bench exists.
+DR-11 stays partly open until the thd bench of the filter gives its margin.
 
 .. figure:: figures/quad_hd3.png
 
    HD3 of czarnul_quad_f0 tuned to w0*C against VC2 - VCM at 1 Vpp (solid)
    and 2 Vpp (dashed), tt 27 C, ss 85 C and ff -40 C, schematic (lines) and
-   extracted (markers). Drawn by ``python3.11 -m lanbiquad.figures -o
-   doc/figures`` at commit bbbcaa0.
+   extracted (markers). The design's VC2 - VCM = 1.33 V is drawn dotted.
+   Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
+   039c3f8.
 
 4.7 Table model against the bench
 ---------------------------------
@@ -416,7 +465,7 @@ HD3 is a table of the sizer and the thd bench gives its margin.
 ``lanbiquad.quadmodel.cell_quad`` gives G and F of a quad cell from the unit
 conductance gds of the nmos table at VDS = 0, with the source at VCM. The
 table below compares it with the bench at the bench's tuned VC1 of the f0
-quad. The model figures were computed by that function at commit bbbcaa0,
+quad. The model figures were computed by that function at commit 039c3f8,
 as ``test_model_against_bench`` in tests/test_quadchar.py also does. The
 limits are 3 % for G and 5 % for F.
 
@@ -424,15 +473,16 @@ limits are 3 % for G and 5 % for F.
 Corner   Netlist    VC1       G bench     G model     Error    F      F      Error
                                                                bench  model
 =======  =========  ========  ==========  ==========  =======  =====  =====  =======
-tt       schematic  2.5311 V  251.33 uS   251.42 uS   +0.04 %  2.796  2.796  0.00 %
-ss       schematic  2.8322 V  276.46 uS   276.49 uS   +0.01 %  2.217  2.217  0.00 %
-ff       schematic  2.3248 V  226.19 uS   226.33 uS   +0.06 %  3.823  3.820  -0.08 %
-tt       extracted  2.5322 V  251.33 uS   251.97 uS   +0.26 %  2.795  2.792  -0.10 %
-ss       extracted  2.8339 V  276.46 uS   277.02 uS   +0.20 %  2.216  2.215  -0.08 %
-ff       extracted  2.3255 V  226.19 uS   226.95 uS   +0.33 %  3.821  3.813  -0.20 %
+tt       schematic  2.5326 V  333.10 uS   333.14 uS   +0.01 %  3.065  3.065  0.00 %
+ss       schematic  2.8161 V  366.41 uS   366.47 uS   +0.02 %  2.386  2.386  -0.01 %
+ff       schematic  2.3359 V  299.79 uS   299.62 uS   -0.05 %  4.299  4.300  +0.03 %
+tt       extracted  2.5340 V  333.10 uS   334.17 uS   +0.32 %  3.062  3.058  -0.13 %
+ss       extracted  2.8182 V  366.41 uS   367.42 uS   +0.28 %  2.385  2.382  -0.12 %
+ff       extracted  2.3368 V  299.79 uS   300.78 uS   +0.33 %  4.294  4.288  -0.15 %
 =======  =========  ========  ==========  ==========  =======  =====  =====  =======
 
 The model has no wiring, so against the extracted netlists it is high by the
-small G that the wiring resistance takes, most at ff. All errors lie well
-inside the limits, and the thin model lines of the figure of section 4.2
-cover the bench across the sweep.
+small G that the wiring resistance takes, 0.28 % to 0.33 %. On the schematic
+it lies within 0.05 % in G and 0.03 % in F. All errors lie well inside the
+limits, and the thin model lines of the figure of section 4.2 cover the bench
+across the sweep.

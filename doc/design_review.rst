@@ -18,15 +18,15 @@ Finding   Subject                                  Closing test or run          
 DR-1      tuning search, sign change below VC2     tune bench at ff with a logged VTUNE sweep,  partly    lanbiquad:review:DR-1
                                                    a growing 50 us transient at VTUNE = 2.0 V,
                                                    a unit test of the search on a V-shaped map
-                                                   (section 1.3)
+                                                   (sections 1.3 and 1.4)
 DR-2      op-amps drive F*G                        sizer test of the load current against a     partly    lanbiquad:review:DR-2
                                                    quad operating point at 0.25 V peak, idd
                                                    of the op bench at all corners
                                                    (section 1.3)
 DR-3      fixed bias spreads the Q ratio           predicted Q ratio against simulated, tt,     open      lanbiquad:review:DR-3
                                                    ss, ff, within 3 %
-DR-4      G4 = G1 turns pre-distortion into gain   sizer test of 0 +- 0.1 dB, gain_db of the    open      lanbiquad:review:DR-4
-                                                   tune bench
+DR-4      G4 = G1 turns pre-distortion into gain   sizer test of 0 +- 0.1 dB, gain_db of the    partly    lanbiquad:review:DR-4
+                                                   tune bench (section 1.4)
 DR-5      K' depends on width                      both quads from one unit                     closed    none
                                                    (tests/test_netlist.py), G_f0/G_q of the
                                                    netlists at tt, ss, ff and both VC1 points
@@ -34,19 +34,20 @@ DR-5      K' depends on width                      both quads from one unit     
                                                    and the extracted ratio bench
                                                    benches/quad_ratio.sp under spec rows of
                                                    signoff/biquad.toml at tt, ss and ff
-                                                   (section 1.2), and the quad bench
-                                                   (section 1.3)
+                                                   (section 1.2), the quad bench
+                                                   (section 1.3) and the sizer (section 1.4)
 DR-6      no loop-gain probe inside the extracted  splice unit tests and one comparison with a  open      lanbiquad:review:DR-6
           biquad                                   single-pole macro
 DR-7      a swapped gate pair is no THD fault      signoff sim of the thd bench on the patched  open      lanbiquad:review:DR-7
                                                    copy, then the [[fault]]
 DR-8      a fault before its row passes fails CI   the faults check in CI                       partly    lanbiquad:review:DR-8
 DR-9      CI budget without margin                 measured step times in doc/flow.rst          partly    lanbiquad:review:DR-9
-DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      open      lanbiquad:review:DR-10
+DR-10     worst noise corner is ff at -40 C        sizer test with unequal corners in both      partly    lanbiquad:review:DR-10
                                                    orders, noise bench at three corners
+                                                   (section 1.4)
 DR-11     THD margin is thin                       quad HD3 at three corners against the        partly    lanbiquad:review:DR-11
                                                    sizer's table, thd bench margin
-                                                   (section 1.3)
+                                                   (sections 1.3 and 1.4)
 ========  =======================================  ===========================================  ========  ===========================================
 
 DR-8 is closed for q_quad_half_width: the fault is a [[fault]] of
@@ -128,8 +129,8 @@ each unit, which a Q unit in a series string sees only once. The gate nets carry
 nothing. The split was run by a scratch script and is not part of the tests.
 
 The schematic netlists give G_f0 = 260.840 uS and G_q = 26.0840 uS at tt and
-VC1 - VC2 = 0.5 V. The hand value from the unit data of the note on
-provisional quad sizes (K' = 138.4 uA/V2, W/L = 1.5/4, so 51.9 uS/V per unit)
+VC1 - VC2 = 0.5 V. The hand value from the unit data of
+tests/cases/unit_triode.sp (K' = 138.4 uA/V2, W/L = 1.5/4, so 51.9 uS/V per unit)
 is 10 * 51.9 uS/V * 0.5 V = 259.5 uS and 25.95 uS, 0.5 % below the
 simulation. ``test_conductance_against_hand_value`` holds the two within 2 %.
 
@@ -173,6 +174,39 @@ row at tt and ff, which the test keeps as the strict xfail
 output, where the architecture expects the quads' third harmonic to be
 attenuated by the filter. The figures come from ``make quadchar`` and
 ``python3.11 -m pytest -q tests/test_quadchar.py`` at commit bbbcaa0.
+
+1.4 Sizer
+---------
+
+The sizer (datasheet Sizer) and its prediction bench of the filter with ideal
+op-amps name the findings as listed below. The tests are in
+tests/test_sizing.py, tests/test_budgets.py and tests/test_predict.py.
+
+========  ==================================================  ==============================================
+Finding   Test                                                Result
+========  ==================================================  ==============================================
+DR-1      ``test_v_shaped_map_tunes_above_vc2``,              the prediction bench's search stays within
+          ``test_v_shaped_map_never_steps_below_window``,     V(VC2) + 10 mV to VDD and refuses a map that
+          ``test_v_shaped_map_not_bracketed_is_refused``      its window does not bracket
+DR-4      ``test_bp_gain_is_zero_db``,                        G4 = w0*C/Q and G1 = G/Q_design give 0 dB,
+          ``test_tuned_q_and_gain_agree``                     the bench +0.002 dB to +0.005 dB
+DR-5      ``test_counts_for_ten``,                            both quads from one unit, G2/G1 = G2/G4 = 10
+          ``test_point_holds_sizes_and_predictions``          with no rounding error
+DR-10     ``test_worst_noise_either_order``,                  the worst T*F/C is the crossing fast hot, low
+          ``test_noise_against_hand_value_and_margin``,       supply, and the sizer gives the same point
+          ``test_reversed_corners_give_the_same_point``,      with the corner table reversed; the quads'
+          ``test_quad_noise_agrees``                          noise agrees with .noise within 0.3 %
+DR-11     ``test_thd_estimate_is_safe_and_close``             the estimate lies 2.8 dB to 3.1 dB above the
+                                                              simulated BP HD3 at 1 Vpp
+========  ==================================================  ==============================================
+
+DR-10 names ff at -40 C as the worst noise point. With the sized quads the
+largest T*F/C lies at the crossing fast hot, low supply (ff, 85 C, 3.0 V,
+C -10 %), and the sizer sizes C there. DR-1, DR-4, DR-10 and DR-11 stay partly
+open until the tune, noise and thd benches of the specification exist. The
+figures come from ``make point predict`` and ``python3.11 -m pytest -q
+tests/test_sizing.py tests/test_budgets.py tests/test_predict.py`` at commit
+039c3f8.
 
 2 Findings of the second review
 ===============================

@@ -7,20 +7,24 @@ Flow
 
 The flow turns design/biquad.toml into the cell netlists and layouts and then
 judges them. Every stage is a Makefile target, and ``make`` runs the set-up
-and the next six. The stages that exist so far are listed in the table
+and the next seven. The stages that exist so far are listed in the table
 below.
 
 =========  ======================  ================================  =========================================
 Stage      Target                  Reads                             Writes
 =========  ======================  ================================  =========================================
 Set-up     ``make setup``          requirements.txt                  Python packages, build/setup.stamp
-Tables     ``make tables``         kit models (cornerMOShv.lib)      build/gmid/sg13_hv_nmos.npz, build/gmid/sg13_hv_pmos.npz
-Point      ``make point``          design/biquad.toml                build/design/biquad.json
-Netlists   ``make netlists``       design point                      cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice
+Tables     ``make tables``         kit models (cornerMOShv.lib)      build/gmid/sg13_hv_nmos.npz, build/gmid/sg13_hv_pmos.npz,
+                                                                     build/gmid/quad_hd3.json
+Point      ``make point``          design/biquad.toml, tables        build/design/biquad.json (the sizer)
+Netlists   ``make netlists``       design point                      cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice,
+                                                                     bias line of benches/quad_ratio.sp
 Layout     ``make layout``         design point, kit PCells          build/gds/czarnul_quad_f0.gds, build/gds/czarnul_quad_q.gds
 Extract    ``make extract``        built GDS, netlists               build/extracted/czarnul_quad_f0.spice, build/extracted/czarnul_quad_q.spice
 Quads      ``make quadchar``       netlists, extracted netlists,     build/quad/characterisation.json
                                    benches/quad_char.sp
+Predict    ``make predict``        design point, netlists,           build/design/prediction.json
+                                   benches/filter_ideal.sp
 Rings      ``make check-rings``    built GDS                         verdict per cell, fails on a fault  
 Tests      ``make pytest``         package, tests/cases, cells       pytest report
 Sign-off   ``make signoff``        signoff/biquad.toml, benches,     build/signoff/biquad/report.json
@@ -28,16 +32,13 @@ Sign-off   ``make signoff``        signoff/biquad.toml, benches,     build/signo
 =========  ======================  ================================  =========================================
 
 The gm/ID tables and the quad bench are described in the datasheet Device and
-quad characterisation. The Extract stage runs ``signoff extract``, so the quad
+quad characterisation, the sizer and the prediction bench in the datasheet
+Sizer. The Extract stage runs ``signoff extract``, so the quad
 bench reads the same extracted netlists as signoff's own benches.
 
 ``make test`` runs Tests and then Sign-off. The netlists are committed and are
 written again by every build, and a test compares the committed files with the
 writer's output. No GDS is committed.
-
-Until the sizer exists, the design point copies the provisional hand sizes of
-design/biquad.toml, whose derivation is given in the note on provisional quad
-sizes.
 
 2 Quad layout
 =============

@@ -63,12 +63,6 @@ def quad_ratio(point, cell):
     return quad["parallel"] / quad["series"]
 
 
-def write_point(point, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(point, indent=2) + "\n")
-
-
 def read_point(path):
     path = Path(path)
     try:

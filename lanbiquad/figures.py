@@ -206,7 +206,7 @@ def triode_data(tables, unit):
                                            for value in vsb]
     except (quadmodel.QuadModelError, gmid.TableError) as error:
         raise FigureError(f"triode fit: {error}") from None
-    return {"vsb_v": vsb, "kprime": kprime, "threshold": threshold}
+    return {"vsb_v": vsb, "kprime": kprime, "threshold": threshold, "unit": unit}
 
 
 def model_sweep(tables, point, result):
@@ -313,8 +313,9 @@ def draw_triode(data):
     right.legend(handles=handles, fontsize=8, ncols=2)
     for axes in (left, right):
         axes.grid(True, linewidth=0.3)
-    figure.suptitle("sg13_hv_nmos quad unit W = 1.5 um, L = 4 um, triode fit at VGS 1.25 V and 1.85 V, "
-                    "VDS = 0", fontsize=10)
+    unit = data["unit"]
+    figure.suptitle(f"sg13_hv_nmos quad unit W = {unit['w_um']:g} um, L = {unit['l_um']:g} um, "
+                    "triode fit at VGS 1.25 V and 1.85 V, VDS = 0", fontsize=10)
     return _png(figure, "K' and VT(VSB) of the sg13_hv_nmos quad unit over corners and temperatures")
 
 

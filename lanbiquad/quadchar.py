@@ -54,8 +54,9 @@ SWINGS_VPP      = {"1vpp": 1.0, "2vpp": 2.0}
 FLOOR_MARGIN_DB = 10.0
 ORDERS          = (2, 3)
 
-# VC2 - VCM of the harmonic runs. At ss the f0 quad reaches w0*C with VC1 at
-# or below VDD = 3.0 V only up to about 1.44 V, so its list stops at 1.4 V.
+# VC2 - VCM of the harmonic runs, with the design's own added. At ss the f0
+# quad reaches w0*C below VDD = 3.0 V only up to somewhat above 1.4 V, so its
+# list stops there.
 VC2_ABOVE_VCM_V = {
     "tt": (1.1, 1.2, 1.3, 1.4, 1.5, 1.6),
     "ss": (1.1, 1.2, 1.3, 1.4),

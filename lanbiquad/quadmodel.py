@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from lanbiquad.netlist import NMOS
 
-# Gate drives of the K' and VT fit, those of the note on provisional quad sizes
+# Gate drives of the K' and VT fit, those of tests/cases/unit_triode.sp
 # (gate at 2.0 V and 2.6 V with the source at VCM = 0.75 V)
 FIT_VGS_V = (1.25, 1.85)
 

@@ -30,6 +30,7 @@ SIZER_KEYS = {
     "dr_margin_db":      (0.0, 20.0),
     "opamp_noise_share": (0.0, 2.0),
     "window_share":      (0.1, 1.0),
+    "window_margin":     (0.0, 0.1),
     "window_vdd_v":      (1.0, 5.0),
     "window_low_v":      (0.001, 0.1),
     "thd_margin_db":     (0.0, 30.0),
@@ -208,9 +209,9 @@ def threshold(tables, point, unit, vsb):
 
 
 def window_high(point, knobs, vc2):
-    """Highest VC1 of the 80 % rule: a share of the room above VC2 at the lowest supply."""
+    """Highest VC1 that the sizer places: the 80 % rule less a margin, at the lowest supply."""
     room = min(point["vdd"], knobs["window_vdd_v"]) - vc2
-    return vc2 + knobs["window_share"] * room
+    return vc2 + (knobs["window_share"] - knobs["window_margin"]) * room
 
 
 def solve_length(tables, points, unit_w, f0_ratio, vcm, vc2, c_typ_f, w0, knobs):

@@ -486,6 +486,14 @@ def test_tuned_g_is_w0c(data, point, kind, corner):
         assert entry["vc1_v"] <= data["corners"][corner]["vdd_v"]
 
 
+# The 80 % rule of the ss point, on the bench rather than the sizer's model
+@pytest.mark.parametrize("kind", KINDS)
+def test_ss_point_inside_the_window(data, point, kind):
+    tuned = data["results"][kind]["ss"]["tuned"]
+    room = min(data["corners"]["ss"]["vdd_v"], point["sizer"]["window_vdd_v"]) - tuned["vc2_v"]
+    assert tuned["vc1_minus_vc2_v"] / room <= point["sizer"]["window_share"]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_excess_matches_sizer(data, point, corner):
     tuned = data["results"]["schematic"][corner]["tuned"]

@@ -15,7 +15,7 @@ TOLERANCE = 0.02
 UNIT = {"w_um": 1.5, "l_um": 4.0, "ng": 1}
 VCM, VC2 = 0.75, 2.05
 
-# Table of unit data in the note on provisional quad sizes: the unit at VG 2.0 V,
+# Unit data of tests/cases/unit_triode.sp: the unit at VG 2.0 V,
 # source at VCM, VDS 10 mV, so the conductance is the chord ID/VDS.
 HAND = {
     # corner  temp   g, uS    K', uA/V2  VT, V

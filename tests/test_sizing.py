@@ -149,9 +149,10 @@ def test_bp_gain_is_zero_db(point):
 
 def test_window_rule_holds_and_binds_at_ss(point):
     rows = corner_rows(point)
-    assert all(entry["window_used"] <= 0.80 for entry in rows.values())
+    placed = point["sizer"]["window_share"] - point["sizer"]["window_margin"]
+    assert all(entry["window_used"] <= placed for entry in rows.values())
     assert rows["ss"]["window_used"] == max(entry["window_used"] for entry in rows.values())
-    assert rows["ss"]["window_used"] > 0.79
+    assert rows["ss"]["window_used"] > placed - 0.01
 
 
 def test_one_grid_step_longer_breaks_the_window(point):
@@ -159,7 +160,8 @@ def test_one_grid_step_longer_breaks_the_window(point):
     unit = dict(point["unit"], l_um=point["unit"]["l_um"] + 0.005)
     bias, ss = point["bias"], corner_rows(point)["ss"]
     quad = point["quads"]["czarnul_quad_f0"]
-    top = bias["vc2_v"] + 0.8 * (3.0 - bias["vc2_v"])
+    placed = point["sizer"]["window_share"] - point["sizer"]["window_margin"]
+    top = bias["vc2_v"] + placed * (3.0 - bias["vc2_v"])
     g_top = quadmodel.quad(tables, "ss", 85, unit, quad["parallel"], quad["series"],
                            bias["vcm_v"], bias["vc2_v"], top).g_s
     assert g_top < ss["g_us"] * 1e-6
@@ -262,7 +264,7 @@ def test_vc2_follows_the_worst_corner_in_either_order(data, worse, other):
 # Command line
 # ------------------------------------------------------------------------------
 
-def test_command_line_with_corners_reversed_gives_the_same_point(tmp_path, point):
+def test_reversed_corners_give_the_same_point(tmp_path, point):
     text = TARGET.read_text()
     blocks = text.split("[[corner]]")
     reversed_text = blocks[0] + "[[corner]]" + "[[corner]]".join(

@@ -7,14 +7,16 @@ on one block, a fully differential MOS-C Tow-Thomas bandpass at f0 = 1 MHz and
 Q = 10, built from sg13_hv_nmos Czarnul quads, cap_cmim capacitors and two fully
 differential two-stage Miller op-amps.
 
-The project holds the two quad cells (`czarnul_quad_f0`, `czarnul_quad_q`),
-their schematics and layouts, the Tow-Thomas equations, gm/ID tables of
-sg13_hv_nmos and sg13_hv_pmos, a bench that characterises the quads on their
-schematics and extracted netlists, a bench of the quad conductance ratio and an
-own guard-ring check. Both quads are clean in DRC and
-LVS, and signoff holds their extracted conductance ratio within 0.5 % of the
-target Q at every corner. The sizer, the op-amp and the biquad top cell are
-not built yet. Every open item stands in signoff/pending.
+The project holds the sizer of the quads and capacitors, the two quad cells
+(`czarnul_quad_f0`, `czarnul_quad_q`) that it sizes, their schematics and
+layouts, the Tow-Thomas equations, gm/ID tables of sg13_hv_nmos and
+sg13_hv_pmos, a quad HD3 table, a bench that characterises the quads on their
+schematics and extracted netlists, a bench of the quad conductance ratio, a
+prediction bench of the filter with ideal op-amps and an own guard-ring check.
+Both quads are clean in DRC and LVS, and signoff holds their extracted
+conductance ratio within 0.5 % of the target Q at every corner. The op-amp, its
+sizer and the biquad top cell are not built yet. Every open item stands in
+signoff/pending.
 
 ## 1 Commands
 
@@ -22,7 +24,7 @@ On a fresh machine, from the repository root:
 
 | Command | Does |
 |---|---|
-| `make` | installs the Python packages, then builds the gm/ID tables (build/gmid/), the design point from design/biquad.toml, the cell netlists (cells/), the layouts (build/gds/), the extracted quads (build/extracted/) and the quad characterisation (build/quad/) |
+| `make` | installs the Python packages, then builds the gm/ID and quad HD3 tables (build/gmid/), sizes the design point from design/biquad.toml (build/design/biquad.json), and builds the cell netlists (cells/), the layouts (build/gds/), the extracted quads (build/extracted/), the quad characterisation (build/quad/) and the prediction check (build/design/prediction.json) |
 | `make test` | the same build, then pytest and `signoff run signoff/biquad.toml` |
 
 Both commands first install the Python packages of requirements.txt into
@@ -30,7 +32,7 @@ Both commands first install the Python packages of requirements.txt into
 other step. `make setup` runs only that install. `make lock` copies the locked
 specification from the shared folder beside the project. `make check-rings` runs the own guard-ring check on
 the built layouts. `make figures` draws the plots of the characterisation
-datasheet into doc/figures/ from the built tables and quad bench. `.ci/run` is the CI entry and runs both commands.
+datasheet into doc/figures/ from the built tables and quad bench. `python3.11 -m lanbiquad size design/biquad.toml` prints the design point as a table and writes it. `.ci/run` is the CI entry and runs both commands.
 
 ## 2 Sign-off
 
@@ -61,10 +63,10 @@ lanbiquad/netlist.py writes the netlists.
 
 | Path | Holds |
 |---|---|
-| lanbiquad/ | the package: equations, design point, kit facts, netlist writer, layout, checks |
-| design/biquad.toml | the filter target and the provisional quad sizes |
+| lanbiquad/ | the package: sizer, budgets, gm/ID and HD3 tables, quad model, equations, kit facts, netlist writer, layout, benches' runners, checks |
+| design/biquad.toml | the filter target, corners, crossings and sizer settings |
 | cells/ | generated schematics (committed, written by lanbiquad.netlist) |
 | benches/ | ngspice decks, those that signoff runs at every corner on the extracted cells and the quad bench that `make quadchar` runs |
 | signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
-| doc/ | design review table, flow and step times, hand sizes, device and quad characterisation with its figures |
+| doc/ | design review table, flow and step times, the sizer, device and quad characterisation with its figures |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
