@@ -6,7 +6,7 @@ Device and quad characterisation
 ========
 
 The filter's quads are Czarnul quads of one sg13_hv_nmos unit with W = 1.5 um,
-L = 2.865 um and one finger. The f0 quad has ten units in parallel per device
+L = 2.83 um and one finger. The f0 quad has ten units in parallel per device
 and the Q quad two parallel strings of two series units, so the unit ratio
 G_f0/G_q is 10. The quads are biased at VCM = 0.75 V and VC2 = 2.08 V, and VC1
 (VTUNE) tunes their conductance G to w0*C for f0 = 1 MHz. The integrating
@@ -14,7 +14,7 @@ capacitors C1 and C2 are 53 MIM units of 25.77 um by 25.77 um on each side,
 53.01 pF at cap typ, and carry +10 % at ss (cap wcs) and -10 % at ff
 (cap bcs). These sizes form the design point that ``make point``
 (``python3.11 -m lanbiquad size design/biquad.toml``) writes to
-build/design/biquad.json at commit 039c3f8. The corners of the design are
+build/design/biquad.json at commit 392f2be. The corners of the design are
 listed below.
 
 =======  ===========  =====  ========  ==========
@@ -29,7 +29,7 @@ This datasheet gives the gm/ID tables of the two hv devices, the triode
 parameters of the quad unit taken from them, and the simulated behaviour of
 both quad cells on the schematic and on the extracted netlists. The figures
 are drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` from the built
-tables, design point and quad bench results, at commit 039c3f8.
+tables, design point and quad bench results, at commit 392f2be.
 
 2 gm/ID tables
 ==============
@@ -195,8 +195,8 @@ neighbouring VSB nodes are shifted by their VT. There ID is up to 7 % low and
 gds up to 10 % low. In strong inversion ID and gm stay within 0.3 % and gds
 within 2.3 %. The quad model of sections 3 and 4.7 reads the tables in
 strong inversion at nodes of W, VSB and VDS (1.5 um, 0.75 V and 0 V) and at
-the design's L = 2.865 um, between the L nodes 2 um and 3 um, so these limits
-do not reach it. Its G lies within 0.05 % of the schematic bench (section 4.7).
+the design's L = 2.83 um, between the L nodes 2 um and 3 um, so these limits
+do not reach it. Its G lies within 0.06 % of the schematic bench (section 4.7).
 A sizer that places an op-amp device near threshold at a VSB between nodes
 must allow for them.
 
@@ -207,22 +207,22 @@ must allow for them.
 gds of the nmos table at VDS = 0 and two gate drives, VGS = 1.25 V and 1.85 V,
 which are the gate voltages 2.0 V and 2.6 V with the source at VCM. The slope
 of the conductance is K' * W/L, and its zero is VT. The table below gives the
-unit of the design point, W = 1.5 um and L = 2.865 um, at the three design
+unit of the design point, W = 1.5 um and L = 2.83 um, at the three design
 corners with the source at VSB = 0.75 V, the bias of every quad unit, read
-from build/gmid by that function at commit 039c3f8. L lies between table
+from build/gmid by that function at commit 392f2be. L lies between table
 nodes and is interpolated over log L (section 2.3). The last two columns give
 VT with the source at the bulk and the unit conductance at VGS = 1.25 V.
 
 =======  ===========  ============  ===============  =============  =============
 Corner   Temperature  K'            VT, VSB 0.75 V   VT, VSB 0 V    g, VGS 1.25 V
 =======  ===========  ============  ===============  =============  =============
-tt       27 C         139.8 uA/V2   0.860 V          0.638 V        28.53 uS
-ss       85 C          98.1 uA/V2   0.837 V          0.595 V        21.22 uS
-ff       -40 C        222.0 uA/V2   0.901 V          0.706 V        40.51 uS
+tt       27 C         139.8 uA/V2   0.860 V          0.638 V        28.91 uS
+ss       85 C          98.1 uA/V2   0.837 V          0.595 V        21.50 uS
+ff       -40 C        222.0 uA/V2   0.901 V          0.705 V        41.07 uS
 =======  ===========  ============  ===============  =============  =============
 
-K' falls by 1.9 % to 4.7 % from VSB = 0 to 0.75 V (143.4, 99.9 and
-232.9 uA/V2 at VSB = 0), so it is always given with its VSB.
+K' falls by 1.8 % to 4.6 % from VSB = 0 to 0.75 V (143.4, 100.0 and
+232.8 uA/V2 at VSB = 0), so it is always given with its VSB.
 
 The tables are checked against a fixed reference unit of W = 1.5 um and
 L = 4 um, the deck tests/cases/unit_triode.sp. It holds the unit with the
@@ -230,7 +230,7 @@ source at VCM = 0.75 V, the bulk at VSS and VDS = 10 mV, and it gives the
 chord ID/VDS at gate voltages of 2.0 V and 2.6 V. The deck was run through
 ``lanbiquad.spice.run`` at tt and, in copies with the library section and
 temperature changed to mos_ss at 85 C and mos_ff at -40 C, at ss and ff, at
-commit 039c3f8. The table below compares it with ``unit_conductance`` and
+commit 392f2be. The table below compares it with ``unit_conductance`` and
 ``triode_parameters`` at L = 4 um and VDS = 10 mV, which take the same chord
 and the same fit from the tables.
 
@@ -249,8 +249,8 @@ within 0.11 % of the deck's, and VT is 5.5 mV to 6.7 mV lower, because the
 chord at VDS = 10 mV lies below gds at VDS = 0.
 ``test_triode_parameters_against_hand_note`` in tests/test_quadmodel.py
 repeats the fit at L = 4 um and VDS = 10 mV and holds K' and VT within 2 % of
-the unit data it lists for this deck. The design unit has 0.9 % to 1.2 % more
-K' than the reference unit and a VT 1.0 mV to 8.4 mV lower, both at VDS = 0.
+the unit data it lists for this deck. The design unit has 1.0 % to 1.2 % more
+K' than the reference unit and a VT 1.1 mV to 8.8 mV lower, both at VDS = 0.
 
 The figure below gives K' at VSB = 0.75 V over the three temperatures and VT
 against VSB for every corner and temperature.
@@ -258,10 +258,9 @@ against VSB for every corner and temperature.
 .. figure:: figures/triode.png
 
    K' and VT(VSB) of the sg13_hv_nmos quad unit of the design point,
-   W = 1.5 um, L = 2.865 um, from ``lanbiquad.quadmodel.triode_parameters``.
-   The title of the plot still reads L = 4 um, which the generator holds as
-   fixed text. Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at
-   commit 039c3f8.
+   W = 1.5 um, L = 2.83 um, from ``lanbiquad.quadmodel.triode_parameters``.
+   Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
+   392f2be.
 
 4 Quad bench
 ============
@@ -291,39 +290,43 @@ corner's VDD in 25 mV steps, points at VC1 - VC2 = 0.5 V and 1.0 V for the
 ratio, and one harmonic run at each VC2 - VCM from 1.1 V to 1.6 V in 0.1 V
 steps and at the design's 1.33 V. Before every harmonic run a secant search
 tunes VC1 so that G_f0 is w0*C to within 1e-6, with VC1 between VC2 + 10 mV
-and VDD. At ss the list stops at 1.4 V, where the tuned VC1 already lies
-within 100 mV of VDD = 3.0 V. The results are written to
-build/quad/characterisation.json. All bench figures of this section come from
-that file as written by ``make quadchar`` at commit 039c3f8.
+and VDD. At ss the list stops at 1.4 V, where the tuned VC1 lies only 110 mV
+below VDD = 3.0 V on the schematic and 108 mV on the extracted netlist. The
+results are written to build/quad/characterisation.json. All bench figures of
+this section come from that file as written by ``make quadchar`` at commit
+392f2be.
 
 4.2 Tuned point
 ---------------
 
 The table below gives the f0 quad tuned to w0*C at the design bias,
-VC2 - VCM = 1.33 V, from ``make quadchar`` at commit 039c3f8. Headroom is
+VC2 - VCM = 1.33 V, from ``make quadchar`` at commit 392f2be. Headroom is
 VDD - VC1 at the corner's supply, and F*G is the conductance that each quad
 input presents.
 
 =======  =========  =======  =========  ========  =====  =========
 Corner   Netlist    VC1      VC1 - VC2  Headroom  F      F*G
 =======  =========  =======  =========  ========  =====  =========
-tt       schematic  2.533 V  0.453 V    0.767 V   3.065  1020.8 uS
-tt       extracted  2.534 V  0.454 V    0.766 V   3.062  1020.1 uS
-ss       schematic  2.816 V  0.736 V    0.184 V   2.386  874.3 uS
-ss       extracted  2.818 V  0.738 V    0.182 V   2.385  873.9 uS
-ff       schematic  2.336 V  0.256 V    1.264 V   4.299  1288.8 uS
-ff       extracted  2.337 V  0.257 V    1.263 V   4.294  1287.4 uS
+tt       schematic  2.527 V  0.447 V    0.773 V   3.092  1030.0 uS
+tt       extracted  2.528 V  0.448 V    0.772 V   3.090  1029.2 uS
+ss       schematic  2.806 V  0.726 V    0.194 V   2.404  880.9 uS
+ss       extracted  2.808 V  0.728 V    0.192 V   2.403  880.5 uS
+ff       schematic  2.333 V  0.253 V    1.267 V   4.345  1302.5 uS
+ff       extracted  2.334 V  0.254 V    1.266 V   4.340  1301.0 uS
 =======  =========  =======  =========  ========  =====  =========
 
-The schematic VC1 lies within 0.16 mV of the VC1 that the sizer predicts from
-the tables. The extracted quads need 1.0 mV to 2.2 mV more VC1 than the
-schematic ones, for the wiring resistance in series with each branch. At ss,
-VC1 - VC2 is 80.01 % of VDD - VC2 on the schematic and 80.24 % on the
-extracted netlist. The sizer placed the ss point at 79.99 % of that room
-(window_used of the corner table of the design point), inside the 80 % of the
-architecture, section 4.3. The bench needs 0.16 mV more VC1 than the sizer on
-the schematic and 2.3 mV more on the extracted netlist, which puts both bench
-points just past that 80 %.
+The schematic VC1 lies within 0.28 mV of the VC1 that the sizer predicts from
+the tables. The extracted quads need 1.0 mV to 2.1 mV more VC1 than the
+schematic ones, for the wiring resistance in series with each branch. The
+sizer places the ss point 1 % of the room inside the 80 % of VDD - VC2 that
+architecture section 4.3 allows (window_margin of design/biquad.toml), to
+leave room for the table model and the wiring. With L on its 5 nm grid, the
+point uses 78.85 % of that room (window_used of the corner table of the design
+point). On the bench, VC1 - VC2 at ss is 78.88 % of VDD - VC2 on the schematic
+and 79.11 % on the extracted netlist, which leaves VC1 10.3 mV and 8.2 mV
+below the highest value that the rule allows.
+``test_ss_point_inside_the_window`` in tests/test_quadchar.py holds both
+netlists inside the 80 %.
 
 The figure below gives G of both quads and F of the f0 quad against
 VTUNE - VC2. The thin lines are the table model of section 4.7 at the same
@@ -335,19 +338,19 @@ points. Each corner's w0*C is drawn dotted, and the tuned point is marked.
    VTUNE - VC2 at tt 27 C, ss 85 C and ff -40 C, schematic (thick lines),
    extracted (markers, every fourth point) and table model (thin lines).
    Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
-   039c3f8.
+   392f2be.
 
 4.3 Sign change of G (DR-1)
 ---------------------------
 
 G of both quads changes sign at VTUNE = VC2 and is negative below it, at every
 corner on both netlists. On the schematic the crossing lies at VC2 to within
-1e-15 V. On the extracted netlists it lies 0.7 uV to 1.2 uV above VC2 for the
-f0 quad and 1.8 uV to 3.2 uV above it for the Q quad.
+1e-15 V. On the extracted netlists it lies 0.6 uV to 1.1 uV above VC2 for the
+f0 quad and 1.8 uV to 3.1 uV above it for the Q quad.
 ``test_g_changes_sign_at_vc2`` holds the crossing within 3 mV of VC2. At
-VTUNE - VC2 = -0.5 V the f0 quad gives -312.5 uS (tt), -227.8 uS (ss) and
--454.4 uS (ff). The magnitude of G thus rises again below VC2, and at ff it
-passes w0*C below VTUNE - VC2 = -0.29 V, inside the sweep. A search that
+VTUNE - VC2 = -0.5 V the f0 quad gives -316.7 uS (tt), -230.8 uS (ss) and
+-460.7 uS (ff). The magnitude of G thus rises again below VC2, and at ff it
+passes w0*C below VTUNE - VC2 = -0.28 V, inside the sweep. A search that
 wanders below VC2 can therefore find a false root, which is the fault of
 design review DR-1. The bench's own search keeps VC1 at least 10 mV above VC2
 and stops with an error when its window does not bracket the target. DR-1
@@ -356,9 +359,9 @@ stays partly open until the tune bench of the filter and its search exist.
 4.4 Excess factor (DR-2)
 ------------------------
 
-F = (ga + gb)/G of the f0 quad at the tuned point is 3.065 at tt, 2.386 at ss
-and 4.299 at ff on the schematic. Each op-amp that drives a quad input
-therefore sees F*G, from 874.3 uS at ss to 1288.8 uS at ff, and not G, which
+F = (ga + gb)/G of the f0 quad at the tuned point is 3.092 at tt, 2.404 at ss
+and 4.345 at ff on the schematic. Each op-amp that drives a quad input
+therefore sees F*G, from 880.9 uS at ss to 1302.5 uS at ff, and not G, which
 is the fault of design review DR-2. ``test_excess_matches_sizer`` holds F
 within 2 % of the F that the sizer predicts, and the bench agrees with it to
 0.02 %. F falls as VTUNE rises above VC2. It is 9.6 to 10.7 at
@@ -371,23 +374,23 @@ against a quad operating point and the op bench measures idd.
 
 The unit ratio of the two quads is 10. The table below gives both
 conductances and their ratio at VC1 - VC2 = 0.5 V and 1.0 V, from
-``make quadchar`` at commit 039c3f8.
+``make quadchar`` at commit 392f2be.
 
 =======  =========  =========  ===========  ===========  =======  ========
 Corner   Netlist    VC1 - VC2  G_f0         G_q          Ratio    Error
 =======  =========  =========  ===========  ===========  =======  ========
-tt       schematic  0.5 V      366.413 uS   36.6413 uS   10.0000  0.000 %
-tt       schematic  1.0 V      681.773 uS   68.1773 uS   10.0000  0.000 %
-ss       schematic  0.5 V      256.545 uS   25.6545 uS   10.0000  0.000 %
-ss       schematic  1.0 V      477.025 uS   47.7025 uS   10.0000  0.000 %
-ff       schematic  0.5 V      585.298 uS   58.5298 uS   10.0000  0.000 %
-ff       schematic  1.0 V      1105.061 uS  110.5061 uS  10.0000  0.000 %
-tt       extracted  0.5 V      365.261 uS   36.5797 uS   9.9853   -0.147 %
-tt       extracted  1.0 V      678.990 uS   68.0287 uS   9.9809   -0.191 %
-ss       extracted  0.5 V      255.959 uS   25.6232 uS   9.9894   -0.106 %
-ss       extracted  1.0 V      475.624 uS   47.6277 uS   9.9863   -0.137 %
-ff       extracted  0.5 V      582.551 uS   58.3830 uS   9.9781   -0.219 %
-ff       extracted  1.0 V      1098.176 uS  110.1383 uS  9.9709   -0.291 %
+tt       schematic  0.5 V      371.075 uS   37.1075 uS   10.0000  0.000 %
+tt       schematic  1.0 V      690.300 uS   69.0300 uS   10.0000  0.000 %
+ss       schematic  0.5 V      259.829 uS   25.9829 uS   10.0000  0.000 %
+ss       schematic  1.0 V      483.069 uS   48.3069 uS   10.0000  0.000 %
+ff       schematic  0.5 V      592.727 uS   59.2727 uS   10.0000  0.000 %
+ff       schematic  1.0 V      1118.641 uS  111.8641 uS  10.0000  0.000 %
+tt       extracted  0.5 V      369.894 uS   37.0443 uS   9.9852   -0.148 %
+tt       extracted  1.0 V      687.451 uS   68.8777 uS   9.9807   -0.193 %
+ss       extracted  0.5 V      259.229 uS   25.9508 uS   9.9892   -0.108 %
+ss       extracted  1.0 V      481.633 uS   48.2302 uS   9.9861   -0.139 %
+ff       extracted  0.5 V      589.914 uS   59.1221 uS   9.9779   -0.221 %
+ff       extracted  1.0 V      1111.593 uS  111.4872 uS  9.9706   -0.294 %
 =======  =========  =========  ===========  ===========  =======  ========
 
 ``test_ratio_is_unit_ratio`` holds the ratio within 1 % of 10 on both
@@ -404,19 +407,19 @@ marked n/a were not run (section 4.1).
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 VC2 - VCM  tt, 1 Vpp    tt, 2 Vpp    ss, 1 Vpp    ss, 2 Vpp    ff, 1 Vpp    ff, 2 Vpp
 =========  ===========  ===========  ===========  ===========  ===========  ===========
-1.1 V      -42.8 dBc    -27.1 dBc    -45.7 dBc    -30.1 dBc    -40.6 dBc    -25.8 dBc
-1.2 V      -46.4 dBc    -29.2 dBc    -49.4 dBc    -32.6 dBc    -43.6 dBc    -27.0 dBc
-1.3 V      -48.8 dBc    -31.9 dBc    -52.2 dBc    -35.7 dBc    -45.5 dBc    -29.0 dBc
-1.33 V     -49.4 dBc    -32.9 dBc    -52.8 dBc    -36.8 dBc    -45.9 dBc    -29.7 dBc
-1.4 V      -50.6 dBc    -35.2 dBc    -54.2 dBc    -39.4 dBc    -46.8 dBc    -31.5 dBc
-1.5 V      -52.1 dBc    -38.6 dBc    n/a          n/a          -47.9 dBc    -34.0 dBc
-1.6 V      -53.4 dBc    -41.8 dBc    n/a          n/a          -48.9 dBc    -36.4 dBc
+1.1 V      -42.7 dBc    -27.0 dBc    -45.6 dBc    -30.0 dBc    -40.5 dBc    -25.8 dBc
+1.2 V      -46.3 dBc    -29.1 dBc    -49.4 dBc    -32.4 dBc    -43.6 dBc    -26.9 dBc
+1.3 V      -48.8 dBc    -31.9 dBc    -52.1 dBc    -35.6 dBc    -45.5 dBc    -28.9 dBc
+1.33 V     -49.4 dBc    -32.8 dBc    -52.8 dBc    -36.7 dBc    -45.9 dBc    -29.6 dBc
+1.4 V      -50.6 dBc    -35.1 dBc    -54.2 dBc    -39.3 dBc    -46.8 dBc    -31.4 dBc
+1.5 V      -52.1 dBc    -38.5 dBc    n/a          n/a          -47.9 dBc    -34.0 dBc
+1.6 V      -53.4 dBc    -41.7 dBc    n/a          n/a          -49.0 dBc    -36.4 dBc
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 
 The extracted quads give the same HD3 to within 0.1 dB at every point, and
 the fourier table of ngspice agrees with the FFT to within 0.11 dB. HD2 of the
 schematic quads lies at the numerical floor and is not resolved, and that of
-the extracted quads is at most -104.0 dBc. ff is the worst corner at every
+the extracted quads is at most -104.2 dBc. ff is the worst corner at every
 VC2 - VCM that all three corners share, at both swings, on both netlists.
 
 HD3 falls as VC2 rises, while F rises, since both branches then conduct more
@@ -426,13 +429,13 @@ at each VC2 - VCM.
 =========  =====  =====  =====
 VC2 - VCM  tt     ss     ff
 =========  =====  =====  =====
-1.1 V      2.08   1.75   2.66
-1.2 V      2.50   2.02   3.34
-1.3 V      2.93   2.30   4.07
-1.33 V     3.06   2.39   4.30
-1.4 V      3.38   2.59   4.84
-1.5 V      3.83   n/a    5.62
-1.6 V      4.27   n/a    6.41
+1.1 V      2.10   1.76   2.69
+1.2 V      2.52   2.03   3.38
+1.3 V      2.96   2.32   4.12
+1.33 V     3.09   2.40   4.34
+1.4 V      3.41   2.61   4.89
+1.5 V      3.86   n/a    5.68
+1.6 V      4.31   n/a    6.48
 =========  =====  =====  =====
 
 At the design's VC2 - VCM = 1.33 V and 1 Vpp the HD3 of a single f0 quad is
@@ -445,8 +448,8 @@ now reads the design's VC2 - VCM from the design point.
 The filter's thd row, at most -50 dBc, is judged at the BP output, where the
 filter attenuates the quads' third harmonic. The prediction bench runs the
 filter with ideal op-amps and the schematic quads. ``make predict``
-(``python3.11 -m lanbiquad.predict``) at commit 039c3f8 wrote its results to
-build/design/prediction.json, which gives a BP HD3 at 1 Vpp of -63.6 dBc at
+(``python3.11 -m lanbiquad.predict``) at commit 392f2be wrote its results to
+build/design/prediction.json, which gives a BP HD3 at 1 Vpp of -63.7 dBc at
 tt, -66.5 dBc at ss and -60.7 dBc at ff, 13.7 dB to 14.8 dB below the single
 f0 quad. The thd row is judged on these figures until the thd bench exists.
 DR-11 stays partly open until the thd bench of the filter gives its margin.
@@ -457,7 +460,7 @@ DR-11 stays partly open until the thd bench of the filter gives its margin.
    and 2 Vpp (dashed), tt 27 C, ss 85 C and ff -40 C, schematic (lines) and
    extracted (markers). The design's VC2 - VCM = 1.33 V is drawn dotted.
    Drawn by ``python3.11 -m lanbiquad.figures -o doc/figures`` at commit
-   039c3f8.
+   392f2be.
 
 4.7 Table model against the bench
 ---------------------------------
@@ -465,7 +468,7 @@ DR-11 stays partly open until the thd bench of the filter gives its margin.
 ``lanbiquad.quadmodel.cell_quad`` gives G and F of a quad cell from the unit
 conductance gds of the nmos table at VDS = 0, with the source at VCM. The
 table below compares it with the bench at the bench's tuned VC1 of the f0
-quad. The model figures were computed by that function at commit 039c3f8,
+quad. The model figures were computed by that function at commit 392f2be,
 as ``test_model_against_bench`` in tests/test_quadchar.py also does. The
 limits are 3 % for G and 5 % for F.
 
@@ -473,16 +476,16 @@ limits are 3 % for G and 5 % for F.
 Corner   Netlist    VC1       G bench     G model     Error    F      F      Error
                                                                bench  model
 =======  =========  ========  ==========  ==========  =======  =====  =====  =======
-tt       schematic  2.5326 V  333.10 uS   333.14 uS   +0.01 %  3.065  3.065  0.00 %
-ss       schematic  2.8161 V  366.41 uS   366.47 uS   +0.02 %  2.386  2.386  -0.01 %
-ff       schematic  2.3359 V  299.79 uS   299.62 uS   -0.05 %  4.299  4.300  +0.03 %
-tt       extracted  2.5340 V  333.10 uS   334.17 uS   +0.32 %  3.062  3.058  -0.13 %
-ss       extracted  2.8182 V  366.41 uS   367.42 uS   +0.28 %  2.385  2.382  -0.12 %
-ff       extracted  2.3368 V  299.79 uS   300.78 uS   +0.33 %  4.294  4.288  -0.15 %
+tt       schematic  2.5267 V  333.10 uS   333.12 uS   +0.01 %  3.092  3.092  +0.01 %
+ss       schematic  2.8057 V  366.41 uS   366.53 uS   +0.03 %  2.404  2.404  -0.02 %
+ff       schematic  2.3326 V  299.79 uS   299.61 uS   -0.06 %  4.345  4.346  +0.04 %
+tt       extracted  2.5281 V  333.10 uS   334.15 uS   +0.32 %  3.090  3.086  -0.13 %
+ss       extracted  2.8078 V  366.41 uS   367.49 uS   +0.30 %  2.403  2.400  -0.13 %
+ff       extracted  2.3336 V  299.79 uS   300.78 uS   +0.33 %  4.340  4.333  -0.15 %
 =======  =========  ========  ==========  ==========  =======  =====  =====  =======
 
 The model has no wiring, so against the extracted netlists it is high by the
-small G that the wiring resistance takes, 0.28 % to 0.33 %. On the schematic
-it lies within 0.05 % in G and 0.03 % in F. All errors lie well inside the
+small G that the wiring resistance takes, 0.30 % to 0.33 %. On the schematic
+it lies within 0.06 % in G and 0.04 % in F. All errors lie well inside the
 limits, and the thin model lines of the figure of section 4.2 cover the bench
 across the sweep.

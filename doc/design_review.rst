@@ -134,16 +134,24 @@ tests/cases/unit_triode.sp (K' = 138.4 uA/V2, W/L = 1.5/4, so 51.9 uS/V per unit
 is 10 * 51.9 uS/V * 0.5 V = 259.5 uS and 25.95 uS, 0.5 % below the
 simulation. ``test_conductance_against_hand_value`` holds the two within 2 %.
 
+The sized quads of commit 392f2be have a unit L of 2.83 um, so each unit
+conducts 41 % more and the wiring takes a larger share. At the sized bias
+(VC2 = 2.08 V) the extracted ratio error is -0.148 % and -0.193 % at tt,
+-0.108 % and -0.139 % at ss and -0.221 % and -0.294 % at ff, for
+VC1 - VC2 = 0.5 V and 1.0 V, from ``make quadchar`` at that commit. The
+bench of signoff passes its 0.5 % rows at every corner.
+
 1.3 Quad bench
 --------------
 
 The quad bench benches/quad_char.sp (``make quadchar``, run by
 lanbiquad.quadchar) measures both quads at tt 27 C, ss 85 C and ff -40 C,
 once on the schematic netlists and once on the netlists that ``signoff
-extract`` writes. The bias is VCM = 0.75 V and VC2 = 2.05 V, and the outputs
-are held at VCM. The datasheet Device and quad characterisation gives its
-figures and plots. The runs that name the findings above are listed in the
-table below, all in tests/test_quadchar.py.
+extract`` writes, with the outputs held at VCM. The table below gives the runs
+of commit bbbcaa0, on the provisional quads (unit L 4 um, VCM = 0.75 V,
+VC2 = 2.05 V, C = 40 pF), all in tests/test_quadchar.py. Since the sizer
+exists the bench runs at the sized design point, and the datasheet Device and
+quad characterisation gives its figures.
 
 ========  ==============================================  =================================================
 Finding   Test                                            Result
@@ -153,8 +161,8 @@ DR-1      ``test_g_changes_sign_at_vc2``                  G of both quads change
                                                           corner on both netlists
 DR-1      the search cases ``test_search_*``              the bench's secant search stops with an error on
                                                           a V-shaped map that its window does not bracket
-DR-2      ``test_excess_matches_review``                  F = (ga + gb)/(ga - gb) of the f0 quad at
-                                                          G = w0*C is 2.796 (tt), 2.217 (ss) and 3.823
+DR-2      ``test_excess_matches_review``, now             F = (ga + gb)/(ga - gb) of the f0 quad at
+          ``test_excess_matches_sizer``                   G = w0*C is 2.796 (tt), 2.217 (ss) and 3.823
                                                           (ff), within 2 % of the review's figures
 DR-5      ``test_ratio_is_unit_ratio``                    G_f0/G_q within 1 % of 10 on both netlists at
                                                           VC1 - VC2 = 0.5 V and 1.0 V
@@ -166,10 +174,10 @@ DR-11     ``test_hd3_worst_at_ff``,                       HD3 of the f0 quad at 
 DR-1 stays partly open because the tune bench of the filter and its search do
 not exist yet, and the search cases above test the bench's own search. DR-2
 stays partly open until the sizer sets the op-amp load current from F*G and
-the op bench measures idd. DR-11 stays partly open because the quad's HD3 is
-not yet a table of the sizer and the thd bench of the filter is not built.
-The HD3 of a single quad at the design bias is above the -50 dBc of the thd
-row at tt and ff, which the test keeps as the strict xfail
+the op bench measures idd. DR-11 stays partly open because the thd bench of
+the filter is not built. The HD3 of a single quad at the design bias is above
+the -50 dBc of the thd row at tt and ff, at the provisional design as at the
+sized one, which the test keeps as the strict xfail
 ``lanbiquad:misses:quad_hd3_1vpp``. The row itself is measured at the BP
 output, where the architecture expects the quads' third harmonic to be
 attenuated by the filter. The figures come from ``make quadchar`` and
@@ -195,8 +203,8 @@ DR-5      ``test_counts_for_ten``,                            both quads from on
 DR-10     ``test_worst_noise_either_order``,                  the worst T*F/C is the crossing fast hot, low
           ``test_noise_against_hand_value_and_margin``,       supply, and the sizer gives the same point
           ``test_reversed_corners_give_the_same_point``,      with the corner table reversed; the quads'
-          ``test_quad_noise_agrees``                          noise agrees with .noise within 0.3 %
-DR-11     ``test_thd_estimate_is_safe_and_close``             the estimate lies 2.8 dB to 3.1 dB above the
+          ``test_quad_noise_agrees``                          noise agrees with .noise within 0.4 %
+DR-11     ``test_thd_estimate_is_safe_and_close``             the estimate lies 2.9 dB to 3.2 dB above the
                                                               simulated BP HD3 at 1 Vpp
 ========  ==================================================  ==============================================
 
@@ -206,7 +214,7 @@ C -10 %), and the sizer sizes C there. DR-1, DR-4, DR-10 and DR-11 stay partly
 open until the tune, noise and thd benches of the specification exist. The
 figures come from ``make point predict`` and ``python3.11 -m pytest -q
 tests/test_sizing.py tests/test_budgets.py tests/test_predict.py`` at commit
-039c3f8.
+392f2be.
 
 2 Findings of the second review
 ===============================

@@ -164,27 +164,32 @@ metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      
 
 The table below gives the measured time of each step of CI, on two cores of
 this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
-bbbcaa0), and of the whole ``.ci/run`` under the same limit with an empty
+392f2be), and of the whole ``.ci/run`` under the same limit with an empty
 HOME. The steps were run one after the other, starting from ``make clean``.
 
 ==================  ==========
 Step                Time
 ==================  ==========
-make setup          1.5 s
-make tables         40.8 s
-make point          0.3 s
-make netlists       0.3 s
-make layout         1.2 s
-make extract        4.0 s
-make quadchar       92.7 s
-make pytest         43.9 s
-make signoff        31.7 s
-bash .ci/run        227.8 s
+make setup          1.2 s
+make tables         42.4 s
+make point          8.2 s
+make netlists       0.2 s
+make layout         0.8 s
+make extract        1.9 s
+make quadchar       80.8 s
+make predict        57.4 s
+make pytest         80.2 s
+make signoff        33.3 s
+bash .ci/run        297.4 s
 ==================  ==========
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so
-they include a build step that does nothing. The quad bench is the longest
-step, because each of its 16 harmonic runs per netlist is a transient of 900
-steps, and it runs on both netlists at three corners. Inside ``make signoff``
-the planted faults take the longest, because each one copies the project and
+they include a build step that does nothing. ``make tables`` holds the gm/ID
+sweeps and the quad HD3 table, and ``make point`` the sizer. The quad bench is
+the longest build step, because each of its harmonic runs is a transient of
+900 steps, and it runs on both netlists at three corners. ``make predict``
+searches the drive of every tone run until the BP output is within 1 % of its
+swing. Of ``make pytest`` the sizer's own tests take about 50 s,
+since several of them size the filter again. Inside ``make signoff`` the
+planted faults take the longest, because each one copies the project and
 builds it again. The budget for CI is 60 minutes.
