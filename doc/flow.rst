@@ -164,23 +164,23 @@ metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      
 
 The table below gives the measured time of each step of CI, on two cores of
 this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
-392f2be), and of the whole ``.ci/run`` under the same limit with an empty
+01824e7), and of the whole ``.ci/run`` under the same limit with an empty
 HOME. The steps were run one after the other, starting from ``make clean``.
 
 ==================  ==========
 Step                Time
 ==================  ==========
-make setup          1.2 s
-make tables         42.4 s
-make point          8.2 s
+make setup          1.1 s
+make tables         39.8 s
+make point          7.8 s
 make netlists       0.2 s
-make layout         0.8 s
+make layout         0.7 s
 make extract        1.9 s
-make quadchar       80.8 s
-make predict        57.4 s
-make pytest         80.2 s
-make signoff        33.3 s
-bash .ci/run        297.4 s
+make quadchar       89.1 s
+make predict        64.7 s
+make pytest         98.6 s
+make signoff        40.1 s
+bash .ci/run        311.3 s
 ==================  ==========
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so

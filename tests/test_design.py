@@ -79,3 +79,10 @@ def test_target_matches_locked_rows():
     assert target["idd_ma"] == rows["idd"]["max"]
     assert rows["f0"]["min"] < target["f0_hz"] < rows["f0"]["max"]
     assert rows["q"]["min"] < target["q"] < rows["q"]["max"]
+
+
+@pytest.mark.parametrize("key", ["f0_hz", "q", "thd_dbc"])
+def test_missing_target_key_fails(tmp_path, key):
+    lines = [line for line in TARGET.read_text().splitlines() if line.split("=")[0].strip() != key]
+    with pytest.raises(design.DesignError, match=f"missing key '{key}'"):
+        design.load_target(_write(tmp_path, "\n".join(lines)))
