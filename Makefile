@@ -28,11 +28,25 @@ all: tables netlists layout quadchar predict
 # Set-up
 # ------------------------------------------------------------------------------
 
+# The Hdl21 generators run in a venv of their own, made again only when it is
+# missing or holds other versions than these.
+HDL21_VENV     := .venv-hdl21
+HDL21_PYTHON   := $(HDL21_VENV)/bin/python
+HDL21_PACKAGES := hdl21==7.0.0 vlsirtools==7.0.0 ihp-hdl21==7.0.0
+HDL21_CHECK    := import sys, importlib.metadata as m; \
+                  sys.exit(any(m.version(n) != v for n, v in (p.split('==') for p in sys.argv[1:])))
+
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@if ! $(HDL21_PYTHON) -c "$(HDL21_CHECK)" $(HDL21_PACKAGES) 2>/dev/null; then \
+	  echo "setup: $(HDL21_VENV) with $(HDL21_PACKAGES)"; \
+	  rm -rf $(HDL21_VENV) && $(PYTHON) -m venv $(HDL21_VENV) && \
+	  $(HDL21_PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore $(HDL21_PACKAGES) && \
+	  $(HDL21_PYTHON) -c "$(HDL21_CHECK)" $(HDL21_PACKAGES); \
+	fi
 	@mkdir -p $(dir $(STAMP)) && touch $(STAMP)
 
-$(STAMP): requirements.txt
+$(STAMP): requirements.txt Makefile
 	@$(MAKE) --no-print-directory setup
 
 lock:
@@ -63,12 +77,12 @@ $(POINT): design/biquad.toml $(TABLES) $(HD3TABLE) lanbiquad/design.py lanbiquad
 
 netlists: $(CELLS)
 
-$(CELLS) &: $(POINT) lanbiquad/netlist.py
+$(CELLS) &: $(POINT) lanbiquad/netlist.py $(wildcard lanbiquad/cells/*.py) | $(STAMP)
 	$(PYTHON) -m lanbiquad netlists $(POINT) -o cells --bench benches/quad_ratio.sp
 
 layout: $(GDS)
 
-$(GDS) &: $(POINT) lanbiquad/netlist.py lanbiquad/kit.py $(wildcard lanbiquad/layout/*.py)
+$(GDS) &: $(POINT) lanbiquad/cells/quad.py lanbiquad/kit.py $(wildcard lanbiquad/layout/*.py)
 	$(PYTHON) -m lanbiquad layout $(POINT) -o build/gds
 
 extract: $(EXTRACTED)

@@ -13,11 +13,11 @@ below.
 =========  ======================  ================================  =========================================
 Stage      Target                  Reads                             Writes
 =========  ======================  ================================  =========================================
-Set-up     ``make setup``          requirements.txt                  Python packages, build/setup.stamp
+Set-up     ``make setup``          requirements.txt, Makefile        Python packages, .venv-hdl21, build/setup.stamp
 Tables     ``make tables``         kit models (cornerMOShv.lib)      build/gmid/sg13_hv_nmos.npz, build/gmid/sg13_hv_pmos.npz,
                                                                      build/gmid/quad_hd3.json
 Point      ``make point``          design/biquad.toml, tables        build/design/biquad.json (the sizer)
-Netlists   ``make netlists``       design point                      cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice,
+Netlists   ``make netlists``       design point, .venv-hdl21         cells/czarnul_quad_f0.spice, cells/czarnul_quad_q.spice,
                                                                      bias line of benches/quad_ratio.sp
 Layout     ``make layout``         design point, kit PCells          build/gds/czarnul_quad_f0.gds, build/gds/czarnul_quad_q.gds
 Extract    ``make extract``        built GDS, netlists               build/extracted/czarnul_quad_f0.spice, build/extracted/czarnul_quad_q.spice
@@ -38,7 +38,44 @@ bench reads the same extracted netlists as signoff's own benches.
 
 ``make test`` runs Tests and then Sign-off. The netlists are committed and are
 written again by every build, and a test compares the committed files with the
-writer's output. No GDS is committed.
+output of the Hdl21 generator. No GDS is committed.
+
+1.1 Netlists
+------------
+
+Both quad netlists, cells/czarnul_quad_f0.spice and cells/czarnul_quad_q.spice,
+are written by the Hdl21 generator CzarnulQuad of lanbiquad/cells/hdl21.py.
+Its parameters are the cell name, the unit (W, L and gate fingers), the
+parallel strings per device and the series units per string. It places one
+ihp-hdl21 sg13_hv_nmos per unit from the device records of
+lanbiquad/cells/quad.py, the same records that the plain writer and the layout
+read. Every unit is an instance of its own, and the only multiplier in the
+netlists is the m = 1 that ihp-hdl21 writes on each kit device. W and L are
+typed as prefixed values, since ihp-hdl21 writes a plain number as it is and
+ngspice would read it in metres. The header of each netlist names the
+generator and the versions of hdl21, vlsirtools and ihp-hdl21.
+
+``make setup`` creates .venv-hdl21 with hdl21, vlsirtools and ihp-hdl21 at
+7.0.0, and creates it again only when it is missing or holds other versions.
+``make netlists`` runs ``python3.11 -m lanbiquad netlists``, which reads and
+checks the design point and then runs the generator as
+``.venv-hdl21/bin/python -m lanbiquad.cells.hdl21``, with the package of the
+checkout on PYTHONPATH. A bad design point stops the stage before either
+writer runs. Where the venv's python is missing, or the generator exits with
+an error or gives no answer within 120 s, the plain writer of
+lanbiquad/netlist.py writes both netlists instead. The command then prints one
+line with the reason, and the same reason stands in the header of each
+netlist.
+
+The generator writes no file unless both netlists generate, and a W or L of
+zero or below, a count below 1 or an unreadable design point ends it with an
+error. tests/test_hdl21.py compares the netlists of the two writers for each
+quad after setting aside instance names, the order of the subcircuit ports,
+parameter quoting, unit spelling and a multiplier of exactly 1, and holds the
+committed netlists equal to the generator's output. Both forms are read by
+``lanbiquad.netlist.read_subcircuit``, which joins continuation lines and
+applies the scale suffixes. The time of ``make netlists`` in CI is given in
+section 4.
 
 2 Quad layout
 =============

@@ -39,9 +39,13 @@ def main(argv=None):
             print(sizing.report(point))
             print(f"wrote {args.output}")
         elif args.command == "netlists":
-            point = design.read_point(args.point)
-            for path in netlist.write_cells(point, args.output):
+            written, failure = netlist.write_netlists(args.point, args.output)
+            if failure:
+                print(f"lanbiquad: the Hdl21 generator failed ({failure}), the plain writer wrote the netlists",
+                      file=sys.stderr)
+            for path in written:
                 print(f"wrote {path}")
+            point = design.read_point(args.point)
             print(f"set the bias line of {netlist.write_bench_bias(point, args.bench)}")
         elif args.command == "layout":
             from lanbiquad.layout import quad

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy
 
-from lanbiquad import KIT, design, quadchar, spice
+from lanbiquad import KIT, design, netlist, quadchar, spice
 
 ROOT       = Path(__file__).resolve().parent.parent
 DECK       = ROOT / "benches" / "filter_ideal.sp"
@@ -231,28 +231,25 @@ def _point(data):
     }
 
 
-UNIT_LINE = re.compile(r"^x\S+(\s+\S+){4}\s+" + DEVICE + r"\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)\s*$",
-                       re.IGNORECASE)
-
-
 def check_cells(point, paths):
     """Each quad netlist holds the unit count and unit size of the point."""
     for cell, path in paths.items():
-        lines = [line for line in Path(path).read_text().splitlines()
-                 if DEVICE in line and not line.startswith("*")]
+        try:
+            subcircuit = netlist.read_subcircuit(Path(path).read_text())
+        except design.DesignError as error:
+            raise PointError(f"{path}: {error}, run make netlists") from None
+        units = [instance for instance in subcircuit.instances if instance.model == DEVICE]
         counts = point["quads"][cell]
         expected = 4 * counts["parallel"] * counts["series"]
         unit = point["unit"]
-        for line in lines:
-            match = UNIT_LINE.match(line.strip())
-            if not match:
-                raise PointError(f"{path}: unparsed unit line {line.strip()!r}")
-            w, l, ng = float(match.group(2)), float(match.group(3)), int(match.group(4))
+        for instance in units:
+            w, l = instance.params.get("w", 0) * 1e6, instance.params.get("l", 0) * 1e6
+            ng = instance.params.get("ng")
             if abs(w - unit["w_um"]) > 1e-9 or abs(l - unit["l_um"]) > 1e-9 or ng != unit["ng"]:
-                raise PointError(f"{path}: unit W {w} um L {l} um ng {ng} differs from the design "
+                raise PointError(f"{path}: unit W {w:g} um L {l:g} um ng {ng:g} differs from the design "
                                  f"point, run make netlists")
-        if len(lines) != expected:
-            raise PointError(f"{path}: {len(lines)} units, the design point asks for {expected}, "
+        if len(units) != expected:
+            raise PointError(f"{path}: {len(units)} units, the design point asks for {expected}, "
                              f"run make netlists")
 
 

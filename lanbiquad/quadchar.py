@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy
 
-from lanbiquad import KIT, design, kit, spice
+from lanbiquad import KIT, design, kit, netlist, spice
 
 ROOT   = Path(__file__).resolve().parent.parent
 DECK   = ROOT / "benches" / "quad_char.sp"
@@ -101,8 +101,11 @@ def netlists(kind, folders=None):
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
             raise CharacterisationError(f"missing {kind} netlist {path}: run {target}")
-        heads = [line.split() for line in path.read_text(errors="replace").splitlines()
-                 if line.lower().startswith(".subckt ")]
+        try:
+            heads = [tokens for tokens in netlist.statements(path.read_text(errors="replace"))
+                     if tokens[0].lower() == ".subckt"]
+        except design.DesignError as error:
+            raise CharacterisationError(f"{path}: {error}") from None
         ports = [tuple(port.upper() for port in head[2:]) for head in heads
                  if len(head) > 1 and head[1].lower() == cell]
         if len(ports) != 1:

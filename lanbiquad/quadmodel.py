@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from lanbiquad.netlist import NMOS
+from lanbiquad.cells.quad import DEVICE as NMOS
 
 # Gate drives of the K' and VT fit, those of tests/cases/unit_triode.sp
 # (gate at 2.0 V and 2.6 V with the source at VCM = 0.75 V)

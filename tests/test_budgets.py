@@ -204,17 +204,27 @@ def test_q_sigma_against_hand_calculation():
 
 
 def cell_point(path):
-    """Unit and counts of the Q quad cell, held equal to the writer's netlist of them."""
+    """Unit and counts of the Q quad cell, as its netlist holds them."""
     text = path.read_text()
     counts = re.search(r"(\d+) parallel x (\d+) series", text)
-    size = re.search(r"\bw=([\d.]+)u l=([\d.]+)u ng=(\d+)", text)
-    assert counts and size, f"{path}: no unit counts or size"
+    sizes = {tuple(sorted(instance.params.items())) for instance in netlist.read_subcircuit(text).instances}
+    assert counts and len(sizes) == 1, f"{path}: no unit counts or more than one unit size"
+    size = dict(sizes.pop())
     point = {
-        "unit": {"w_um": float(size[1]), "l_um": float(size[2]), "ng": int(size[3])},
+        "unit": {"w_um": round(size["w"] * 1e6, 6), "l_um": round(size["l"] * 1e6, 6), "ng": int(size["ng"])},
         "quads": {"czarnul_quad_q": {"parallel": int(counts[1]), "series": int(counts[2])}},
     }
-    assert netlist.quad_netlist(point, "czarnul_quad_q") == text
+    assert cell_units(text) == cell_units(netlist.quad_netlist(point, "czarnul_quad_q"))
     return point
+
+
+def cell_units(text):
+    """Nodes, model and size of every unit, the kit's multiplier of exactly 1 set aside."""
+    units = []
+    for instance in netlist.read_subcircuit(text).instances:
+        params = {key: value for key, value in instance.params.items() if (key, value) != ("m", 1.0)}
+        units.append((instance.nodes, instance.model, tuple(sorted(params.items()))))
+    return sorted(units)
 
 
 def sigma_band(samples, probability):

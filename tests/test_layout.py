@@ -15,7 +15,7 @@ from lanbiquad import design, kit
 from lanbiquad.checks import placement
 from lanbiquad.checks.placement import TOLERANCE_UM
 from lanbiquad.layout import gds, quad
-from lanbiquad.netlist import QUAD_PORTS
+from lanbiquad.cells.quad import PORTS as QUAD_PORTS
 
 TARGET = ROOT / "design" / "biquad.toml"
 NARROW = ROOT / "tests" / "faults" / "narrow_metal_gap.py"
@@ -45,7 +45,7 @@ def read(path):
 
 @pytest.mark.parametrize("cell", design.QUAD_CELLS)
 def test_rows_hold_every_unit_once(point, cell):
-    placed = [device[0] for row in quad.rows(point, cell) for device in row if device]
+    placed = [device.name for row in quad.rows(point, cell) for device in row if device]
     quad_size = point["quads"][cell]
     assert len(placed) == len(set(placed)) == 4 * quad_size["parallel"] * quad_size["series"]
 

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from lanbiquad import kit
 from lanbiquad.layout import gds
-from lanbiquad.netlist import QUAD_BRANCHES
+from lanbiquad.cells.quad import BRANCHES as QUAD_BRANCHES
 
 TIE        = "VSS"
 DUMMY      = "dummy"

@@ -7,9 +7,9 @@ from pathlib import Path
 import klayout.db as db
 
 from lanbiquad import kit
+from lanbiquad.cells import quad as quad_cell
 from lanbiquad.design import QUAD_CELLS, DesignError
 from lanbiquad.layout import gds
-from lanbiquad.netlist import QUAD_BRANCHES, quad_devices
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -74,23 +74,20 @@ def _box(x0, y0, x1, y1):
 # ------------------------------------------------------------------------------
 
 def strings(point, cell):
-    """Series strings of each branch, units in order from input to output."""
+    """Device records of each series string by branch and string, from input to output."""
     groups = {}
-    for name, drain, gate, source in quad_devices(point, cell):
-        branch = name[1]
-        string = name[2:].split("_")[0]
-        groups.setdefault((branch, int(string)), []).append((name, drain, gate, source))
-    return groups
+    for device in quad_cell.devices(point, cell):
+        groups.setdefault((device.branch, device.string), []).append(device)
+    return {key: sorted(units, key=lambda device: device.step) for key, units in groups.items()}
 
 
 def rows(point, cell):
     """Two rows of unit slots: ABCD strings in row 1, DCBA in row 2, a dummy at each end."""
-    quad = point["quads"][cell]
-    parallel = quad["parallel"]
+    parallel, _ = quad_cell.counts(point, cell)
     if parallel % 2:
         raise DesignError(f"{cell}: {parallel} parallel strings do not split over two rows")
     groups = strings(point, cell)
-    branches = [branch for branch, *_ in QUAD_BRANCHES]
+    branches = [branch for branch, *_ in quad_cell.BRANCHES]
 
     first, second = [None], [None]
     half = parallel // 2
@@ -111,10 +108,10 @@ class Unit:
     """Geometry of the unit transistor read from the kit PCell."""
 
     def __init__(self, layout, point):
-        unit = point["unit"]
-        if unit["ng"] != 1:
-            raise DesignError(f"layout draws single-finger units, design point has ng={unit['ng']}")
-        params = {"w": f"{unit['w_um']:g}u", "l": f"{unit['l_um']:g}u", "ng": "1"}
+        size = quad_cell.unit(point)
+        if size.ng != 1:
+            raise DesignError(f"layout draws single-finger units, design point has ng={size.ng}")
+        params = {"w": f"{size.w_um:g}u", "l": f"{size.l_um:g}u", "ng": "1"}
         self.cell = gds.static_pcell(layout, "nmosHV", params, "quad_unit_nmos")
 
         def boxes(pair):
@@ -225,29 +222,30 @@ class QuadLayout:
             self.shape(METAL1, _box(gate_x - half, self.ring_middle, gate_x + half, self.pad_metal[0]), trans)
             return
 
-        name, drain_net, gate_net, source_net = device
-        centre = self.gate_centre[gate_net]
+        centre = self.gate_centre[device.gate]
         half = VIA_LAND / 2
         self.shape(METAL1, _box(gate_x - half, centre - half, gate_x + half, self.pad_metal[0]), trans)
         self.via1(gate_x, centre, trans)
 
-        for strip, net in ((unit.source, source_net), (unit.drain, drain_net)):
+        for strip, net in ((unit.source, device.source), (unit.drain, device.drain)):
             if net in self.channel_centre:
                 self.strip_to_bus(strip, x, net, trans)
 
         # series node: drain of this unit to the source of the next slot
-        if drain_net not in self.channel_centre:
+        if device.drain not in self.channel_centre:
             following = self.rows[row][slot + 1]
-            if following is None or following[3] != drain_net:
-                raise DesignError(f"{self.name}: series node {drain_net} of {name} has no neighbour")
+            if following is None or following.source != device.drain:
+                raise DesignError(f"{self.name}: series node {device.drain} of {device.name} "
+                                  "has no neighbour")
             left = unit.drain.left + x
             right = unit.source.right + x + unit.pitch
             middle = unit.activ.center().y
             self.shape(METAL1, _box(left, middle - JUMPER / 2, right, middle + JUMPER / 2), trans)
-        if source_net not in self.channel_centre:
+        if device.source not in self.channel_centre:
             previous = self.rows[row][slot - 1]
-            if previous is None or previous[1] != source_net:
-                raise DesignError(f"{self.name}: series node {source_net} of {name} has no neighbour")
+            if previous is None or previous.drain != device.source:
+                raise DesignError(f"{self.name}: series node {device.source} of {device.name} "
+                                  "has no neighbour")
 
     # --------------------------------------------------------------------------
     # Whole cell

@@ -28,8 +28,9 @@ On a fresh machine, from the repository root:
 | `make test` | the same build, then pytest and `signoff run signoff/biquad.toml` |
 
 Both commands first install the Python packages of requirements.txt into
-`python3.11` and leave the stamp build/setup.stamp, so a fresh machine needs no
-other step. `make setup` runs only that install. `make lock` copies the locked
+`python3.11`, create the venv .venv-hdl21 of the Hdl21 generators where it is
+missing or holds other versions, and leave the stamp build/setup.stamp, so a
+fresh machine needs no other step. `make setup` runs only that set-up. `make lock` copies the locked
 specification from the shared folder beside the project. `make check-rings` runs the own guard-ring check on
 the built layouts. `make figures` draws the plots of the characterisation
 datasheet into doc/figures/ from the built tables and quad bench. `python3.11 -m lanbiquad size design/biquad.toml` prints the design point as a table and writes it. `.ci/run` is the CI entry and runs both commands.
@@ -48,6 +49,7 @@ The flow uses these tools, all present on the project's machines:
 | Tool | Used for |
 |---|---|
 | Python 3.11 with klayout, numpy, scipy, matplotlib, pytest | the package, layouts, table lookup, plots, tests |
+| hdl21, vlsirtools and ihp-hdl21 7.0.0 in .venv-hdl21 | the netlist generators |
 | IHP SG13G2 kit in $PDK_ROOT | models, PCells, DRC deck |
 | ngspice | simulations |
 | Magic, netgen | LVS and extraction, through signoff |
@@ -55,17 +57,19 @@ The flow uses these tools, all present on the project's machines:
 
 The Makefile sets PDK=ihp-sg13g2. Every kit path, layer and design rule that
 the package uses is read from the kit by lanbiquad.kit, and the project's own
-ngspice runs use the kit's .spiceinit. Hdl21 is planned for the netlist
-generators and is not installed yet. The plain SPICE writer in
-lanbiquad/netlist.py writes the netlists.
+ngspice runs use the kit's .spiceinit. The quad netlists are written by the
+Hdl21 generator lanbiquad.cells.hdl21 with hdl21 7.0.0, vlsirtools 7.0.0 and
+ihp-hdl21 7.0.0, installed from PyPI into .venv-hdl21. Where the venv or Hdl21
+fails, the plain SPICE writer in lanbiquad/netlist.py writes them instead and
+says so in one line on the console and in the header of each netlist.
 
 ## 4 Repository
 
 | Path | Holds |
 |---|---|
-| lanbiquad/ | the package: sizer, budgets, gm/ID and HD3 tables, quad model, equations, kit facts, netlist writer, layout, benches' runners, checks |
+| lanbiquad/ | the package: sizer, budgets, gm/ID and HD3 tables, quad model, equations, kit facts, cell descriptions, Hdl21 generator and plain netlist writer, layout, benches' runners, checks |
 | design/biquad.toml | the filter target, corners, crossings and sizer settings |
-| cells/ | generated schematics (committed, written by lanbiquad.netlist) |
+| cells/ | generated schematics (committed, written by lanbiquad.cells.hdl21) |
 | benches/ | ngspice decks, those that signoff runs at every corner on the extracted cells and the quad bench that `make quadchar` runs |
 | signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
 | doc/ | design review table, flow and step times, the sizer, device and quad characterisation with its figures |
