@@ -201,23 +201,25 @@ metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      
 
 The table below gives the measured time of each step of CI, on two cores of
 this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
-01824e7), and of the whole ``.ci/run`` under the same limit with an empty
+8aab7eb), and of the whole ``.ci/run`` under the same limit with an empty
 HOME. The steps were run one after the other, starting from ``make clean``.
+``make setup`` found .venv-hdl21 already made by the ``.ci/run`` before it,
+which created the venv from nothing.
 
 ==================  ==========
 Step                Time
 ==================  ==========
-make setup          1.1 s
-make tables         39.8 s
-make point          7.8 s
-make netlists       0.2 s
-make layout         0.7 s
-make extract        1.9 s
-make quadchar       89.1 s
-make predict        64.7 s
-make pytest         98.6 s
-make signoff        40.1 s
-bash .ci/run        311.3 s
+make setup          1.3 s
+make tables         35.6 s
+make point          6.1 s
+make netlists       1.0 s
+make layout         0.5 s
+make extract        1.3 s
+make quadchar       77.9 s
+make predict        55.6 s
+make pytest         106.8 s
+make signoff        48.9 s
+bash .ci/run        306.9 s
 ==================  ==========
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so
