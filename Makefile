@@ -18,11 +18,15 @@ HD3TABLE  := build/gmid/quad_hd3.json
 EXTRACTED := $(QUADS:%=build/extracted/%.spice)
 QUADCHAR  := build/quad/characterisation.json
 PREDICTION := build/design/prediction.json
+GBW_STUDY  := build/gbw/study.json
+GBW_SHORT  := build/gbw/short.json
+GBW_INPUTS := $(POINT) $(CELLS) $(TABLES) benches/gbw_study.sp lanbiquad/gbw_study.py lanbiquad/loopmodel.py \
+              lanbiquad/predict.py lanbiquad/quadmodel.py lanbiquad/quadchar.py lanbiquad/spice.py
 FIGURES   := $(addprefix doc/figures/,gmid_nmos.png gmid_pmos.png triode.png quad_tuning.png quad_hd3.png)
 
-.PHONY: all setup lock tables point netlists layout extract quadchar predict figures check-rings test pytest signoff clean
+.PHONY: all setup lock tables point netlists layout extract quadchar predict gbw-short gbw-study figures check-rings test pytest signoff clean
 
-all: tables netlists layout quadchar predict
+all: tables netlists layout quadchar predict gbw-short
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -110,6 +114,21 @@ predict: $(PREDICTION)
 
 $(PREDICTION): $(POINT) $(CELLS) benches/filter_ideal.sp lanbiquad/predict.py lanbiquad/quadchar.py lanbiquad/spice.py
 	$(PYTHON) -m lanbiquad.predict $(POINT) -o $@
+
+# ------------------------------------------------------------------------------
+# Gain-bandwidth study, two-stage macro in the filter
+# ------------------------------------------------------------------------------
+
+# short form for CI, a few points per corner; the full sweep runs outside CI
+gbw-short: $(GBW_SHORT)
+
+$(GBW_SHORT): $(GBW_INPUTS)
+	$(PYTHON) -m lanbiquad.gbw_study --short $(POINT) -o $@
+
+gbw-study: $(GBW_STUDY)
+
+$(GBW_STUDY): $(GBW_INPUTS)
+	$(PYTHON) -m lanbiquad.gbw_study $(POINT) -o $@
 
 # Plots of the characterisation datasheet, committed, so not part of all
 figures: $(FIGURES)

@@ -24,19 +24,20 @@
 * Two-stage Miller macro
 * ------------------------------------------------------------------------------
 
-* The runner maps the macro figures to the elements below, each value per side
-* and every figure differential:
-*   wt  = gm1/Cc                 gm1 = wt*Cc
-*   Av2 = gm2*r2                 r2  = Av2/gm2
-*   A0  = gm1*r1*gm2*r2          r1  = A0/(gm1*Av2)
-*   wp2 = gm2*Cc/(c1*c2 + Cc*(c1 + c2))
-*                                gm2 = wp2*(c1*c2 + Cc*(c1 + c2))/Cc
+* The runner maps the macro figures to the elements below by the mapping of
+* lanbiquad.loopmodel.two_stage. Each value is per side, every figure is
+* differential, and Gbp is F*(G1 + G2), the conductance of the quads at each
+* BP output at the corner's ideal-op-amp VTUNE:
+*   wt  = gm1/Cc                         gm1 = wt*Cc
+*   Av2 = gm2/(1/r2 + Gbp)               gm2 = Av2*(1/r2 + Gbp)
+*   A0  = gm1*r1*Av2                     r1  = A0/(gm1*Av2)
+*   wp2 = gm2*Cc/(c1*c2t + Cc*(c1 + c2t)), where c2t is c2 with the 1 pF pin load
+*                                        c2  = Cc*(gm2/wp2 - c1)/(Cc + c1) - 1 pF
 *   Rz  = 1/gm2, which puts the zero of Cc at infinity
-* Cc = 2 pF, c1 = 0.2 pF and c2 = 6 pF are fixed by the runner. Av2 excludes
-* the quads, which load the output beside r2. The values below are the nominal
-* macro, wt = 2*pi*70 MHz, Av2 = 5, A0 = 2e4 and wp2 = 2*pi*150 MHz.
-.param gm1 = 0.000879645943005  r1 = 4547284.08834  c1 = 2e-13  cc = 2e-12  rz = 156.034257933
-.param gm2 = 0.00640884901332  r2 = 780.171289666  c2 = 6e-12
+* Cc = 2 pF, c1 = 0.2 pF and r2 = 20 kOhm are fixed. The values below are the
+* nominal macro at tt, wt = 2*pi*70 MHz, Av2 = 5, A0 = 2e4, wp2 = 2*pi*150 MHz.
+.param gm1 = 0.000879645943005  r1 = 4547284.08834  c1 = 2e-13  cc = 2e-12  rz = 169.049963819
+.param gm2 = 0.00591541090817  r2 = 20000  c2 = 4.52404173609e-12
 
 * The common-mode loop holds the output average at VCM through this
 * conductance and leaves the differential mode untouched.
@@ -47,7 +48,8 @@
 .param rc = 1e-3
 
 .subckt miller_fd inp inn outp outn cm
-* first stage, drawn from the node that drives the same side's output
+* first stage, the input difference draws current from n1p, so that outp rises
+* with inp
 G1P   n1p   cm    inp   inn   {gm1/2}
 G1N   n1n   cm    inn   inp   {gm1/2}
 R1P   n1p   cm    {r1}
@@ -95,6 +97,7 @@ VINN  inn   cm   dc 0 ac 0.5 180
 XG4   inp   inn   v1p   v1n   vtune vc2 0 czarnul_quad_q
 XG1   bpp   bpn   v1p   v1n   vtune vc2 0 czarnul_quad_q
 XG3   lpn   lpp   v1p   v1n   vtune vc2 0 czarnul_quad_f0
+* Rc joins each virtual ground to the top plate of its capacitor
 RC1P  v1p   s1p   {rc}
 RC1N  v1n   s1n   {rc}
 XA1   v1n   v1p   bpp   bpn   cm    miller_fd
@@ -153,7 +156,10 @@ print vcm_v vc2_v vtune_op_v unit_cap_pf rc_ohm output_cm_error_v
 
 * A coarse sweep finds the band above the -3 dB level of its largest sample.
 * The fine sweep reaches two coarse steps beyond that band on either side, at
-* steps of 5e-5 of its start frequency.
+* a step of 5e-5 of its frequency. A low A0 makes the band at the low end of
+* the VTUNE window span decades, so the fine sweep holds at most 250000
+* points, and the runner refuses the coarser steps of a wider band. Only the
+* nodes that are read are saved, which keeps such a sweep small in memory.
 if $ac_run > 0
   setplot $table
   let coarse_ratio = 10^(1/100)
@@ -161,6 +167,7 @@ if $ac_run > 0
   let vtune_ac_v = vector(count)
   let fine_start_hz = vector(count)
   let fine_stop_hz = vector(count)
+  save bpp bpn vtune
 
   foreach point $points
     let vtune_set = {$table}.vtune_v[$point]
@@ -181,8 +188,12 @@ if $ac_run > 0
 
     let start_hz = {$table}.fine_start_hz[$point]
     let stop_hz = {$table}.fine_stop_hz[$point]
-    let steps = floor((stop_hz - start_hz) / (start_hz * 5e-5)) + 1
-    ac lin $&steps $&start_hz $&stop_hz
+    let per_decade = ceil(1 / log10(1 + 5e-5))
+    let decades = log10(stop_hz / start_hz)
+    if per_decade * decades > 250000
+      let per_decade = floor(250000 / decades)
+    end
+    ac dec $&per_decade $&start_hz $&stop_hz
     let bp_re = real(v(bpp) - v(bpn))
     let bp_im = imag(v(bpp) - v(bpn))
     wrdata filter_ac_{$point}.txt bp_re bp_im

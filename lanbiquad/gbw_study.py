@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from lanbiquad import KIT, design, predict, quadchar, spice
+from lanbiquad import KIT, design, gmid, kit, loopmodel, predict, quadchar, spice
 
 ROOT   = Path(__file__).resolve().parent.parent
 DECK   = ROOT / "benches" / "gbw_study.sp"
@@ -21,6 +21,7 @@ POINT  = ROOT / "build" / "design" / "biquad.json"
 OUTPUT = ROOT / "build" / "gbw" / "study.json"
 SHORT  = ROOT / "build" / "gbw" / "short.json"
 CELLS  = ROOT / "cells"
+TABLES = ROOT / "build" / "gmid"
 
 GENERATOR = "lanbiquad.gbw_study"
 CORNERS   = ("tt", "ss", "ff")
@@ -29,12 +30,12 @@ CORNERS   = ("tt", "ss", "ff")
 # Macro
 # ------------------------------------------------------------------------------
 
-# Fixed elements per side. With c2 = 6 pF the nominal second pole gives
-# gm2 = 6.4 mS, so gm2/(1.1*F*G) is 5.7 at tt, inside the 4 to 7 of the op-amp
-# study (architecture section 2.3).
+# Fixed elements per side. The figures set the others through
+# loopmodel.two_stage, so that the bench and the model share one mapping.
+# 1/r2 is about 4 % of the BP load at tt.
 COMPENSATION_F = 2e-12
 FIRST_STAGE_F  = 0.2e-12
-OUTPUT_F       = 6e-12
+OUTPUT_OHM     = 20e3
 
 # Rc without the lead, about the series resistance of the capacitor array
 LEAD_OFF_OHM = 1e-3
@@ -86,6 +87,10 @@ class StudyError(predict.PredictionError):
     pass
 
 
+class MacroError(StudyError):
+    pass
+
+
 class BenchError(StudyError):
     pass
 
@@ -109,22 +114,28 @@ def check_figures(figures):
     return {name: float(figures[name]) for name in FIGURES}
 
 
-def elements(figures):
-    """Element values of one side of the macro from its figures."""
+def elements(figures, load_s):
+    """Element values of one side of the macro from its figures and the BP load of a corner."""
     figures = check_figures(figures)
-    cc, c1, c2 = COMPENSATION_F, FIRST_STAGE_F, OUTPUT_F
-    gm1 = 2 * math.pi * figures["wt_hz"] * cc
-    gm2 = 2 * math.pi * figures["p2_hz"] * (c1 * c2 + cc * (c1 + c2)) / cc
-    return {
-        "gm1_s":  gm1,
-        "r1_ohm": figures["a0"] / (gm1 * figures["av2"]),
-        "c1_f":   c1,
-        "cc_f":   cc,
-        "rz_ohm": 1 / gm2,
-        "gm2_s":  gm2,
-        "r2_ohm": figures["av2"] / gm2,
-        "c2_f":   c2,
-    }
+    try:
+        macro = loopmodel.two_stage(2 * math.pi * figures["wt_hz"], figures["a0"], figures["av2"],
+                                    2 * math.pi * figures["p2_hz"], load_s, cc_f=COMPENSATION_F,
+                                    c1_f=FIRST_STAGE_F, r2_ohm=OUTPUT_OHM)
+    except loopmodel.LoopModelError as error:
+        raise MacroError(f"no macro of these figures: {error}") from None
+    return asdict(macro)
+
+
+def bp_loads(point, tables):
+    """Conductance of the quads at each BP output, F*(G1 + G2), at each corner's ideal VTUNE."""
+    loads = {}
+    for name in CORNERS:
+        try:
+            corner = loopmodel.Corner(tables, point, name)
+            loads[name] = corner.loop(corner.ideal_vc1()).bp_load_s()
+        except (loopmodel.LoopModelError, gmid.TableError) as error:
+            raise StudyError(f"BP load at {name}: {error}, run make tables") from None
+    return loads
 
 
 def lead_resistance(figures, lead, c_f):
@@ -144,13 +155,15 @@ def sweep_values(name):
     return [round(float(value), 12) for value in numpy.linspace(low, high, SWEEP_POINTS)]
 
 
-def _entry(sweep, index, value, lead):
-    figures = dict(NOMINAL)
-    if sweep != "nominal":
-        figures[sweep] = value
-    name = sweep if sweep == "nominal" else f"{sweep}_{index}"
+def point_entry(name, sweep, figures, lead):
     return {"name": f"{name}_{'lead' if lead else 'plain'}", "sweep": sweep, "lead": lead,
-            "figures": figures}
+            "figures": check_figures(figures)}
+
+
+def _entry(sweep, index, value, lead):
+    if sweep == "nominal":
+        return point_entry("nominal", sweep, NOMINAL, lead)
+    return point_entry(f"{sweep}_{index}", sweep, {**NOMINAL, sweep: value}, lead)
 
 
 def study_points(short=False):
@@ -216,7 +229,8 @@ def deck_text(template, corner, bias, macro, rc_ohm, points, ac=True):
             raise StudyError(f"deck holds {len(found)} lines starting {start.strip()!r}, expected 1")
         following = found[0] + 1
         if following < len(lines) and lines[following].startswith("+"):
-            raise StudyError(f"deck continues the line starting {start.strip()!r}, which the runner sets whole")
+            raise StudyError(f"deck continues the line starting {start.strip()!r}, "
+                             f"which the runner sets whole")
         lines[found[0]] = values[key]
 
     includes = [index for index, line in enumerate(lines) if line.startswith(".include ../cells/")]
@@ -244,7 +258,8 @@ def check_run(figures, bias, vtune, rc_ohm, unit_cap_pf=None):
     if abs(figures["rc_ohm"] / rc_ohm - 1) > RESISTANCE_TOLERANCE:
         raise BenchError(f"Rc {figures['rc_ohm']:.9g} ohm, expected {rc_ohm:.9g} ohm")
     if unit_cap_pf is not None and abs(figures["unit_cap_pf"] / unit_cap_pf - 1) > CAPACITANCE_TOLERANCE:
-        raise BenchError(f"unit capacitor {figures['unit_cap_pf']:.9g} pF, the corner's is {unit_cap_pf:.9g} pF")
+        raise BenchError(f"unit capacitor {figures['unit_cap_pf']:.9g} pF, "
+                         f"the corner's is {unit_cap_pf:.9g} pF")
     if abs(figures["output_cm_error_v"]) > COMMON_MODE_LIMIT_V:
         raise BenchError(f"output common mode {figures['output_cm_error_v'] * 1e3:.4g} mV from VCM")
 
@@ -290,11 +305,11 @@ def ac_readings(template, cells, point, corner, macro, rc_ohm, unit_cap_pf, poin
     return readings
 
 
-def capacitor_run(template, cells, point, corner, folder):
+def capacitor_run(template, cells, point, corner, load_s, folder):
     """Unit capacitor of a corner from an operating point with the nominal macro."""
     vtune = corner["predicted"]["vtune_v"]
-    figures = run_bench(template, cells, point, corner, elements(NOMINAL), LEAD_OFF_OHM, [vtune], folder,
-                        ac=False)
+    figures = run_bench(template, cells, point, corner, elements(NOMINAL, load_s), LEAD_OFF_OHM, [vtune],
+                        folder, ac=False)
     return figures["unit_cap_pf"]
 
 
@@ -303,9 +318,9 @@ def capacitor_run(template, cells, point, corner, folder):
 # ------------------------------------------------------------------------------
 
 # Kinds of a point without a tuned figure, in the order they are matched.
-# Tuning and reading belong to the filter at that macro, bench and simulation
-# are runs that failed.
-FAILURE_KINDS = ((predict.TuningError, "tuning"), (BenchError, "bench"),
+# Macro, tuning and reading belong to the filter at those figures, bench and
+# simulation are runs that failed.
+FAILURE_KINDS = ((MacroError, "macro"), (predict.TuningError, "tuning"), (BenchError, "bench"),
                  (predict.MeasurementError, "reading"), (spice.SimulationError, "simulation"),
                  (predict.PredictionError, "bench"))
 RUN_FAILURES = ("bench", "simulation")
@@ -319,15 +334,21 @@ def _reading(vtune, response):
     return {"vtune_v": vtune, **asdict(response)}
 
 
-def tune_point(template, cells, point, corner, unit_cap_pf, entry, folder):
+def tune_point(template, cells, point, corner, load_s, unit_cap_pf, entry, folder):
     """Tuning search of one macro at one corner, with f0 at the ideal-op-amp VTUNE."""
     folder = Path(folder)
     vc2, vdd, f0_hz = point["bias"]["vc2_v"], corner["vdd"], point["f0_hz"]
     predicted = corner["predicted"]["vtune_v"]
     c_f = unit_cap_pf * point["capacitor"]["count"] * 1e-12
-    macro = elements(entry["figures"])
     rc_ohm = lead_resistance(entry["figures"], entry["lead"], c_f)
     readings, runs = {}, []
+    result = {**entry, "corner": corner["name"], "c_pf": c_f * 1e12, "bp_load_s": load_s, "macro": None,
+              "rc_ohm": rc_ohm, "at_ideal_vtune": None, "tuned": None, "search_runs": runs, "failure": None,
+              "failure_kind": None}
+    try:
+        macro = result["macro"] = elements(entry["figures"], load_s)
+    except MacroError as error:
+        return {**result, "failure": str(error), "failure_kind": "macro"}
 
     def measure(points):
         found = ac_readings(template, cells, point, corner, macro, rc_ohm, unit_cap_pf, list(points),
@@ -336,9 +357,6 @@ def tune_point(template, cells, point, corner, unit_cap_pf, entry, folder):
         readings.update(zip(points, found))
         return [reading.f0_hz for reading in found]
 
-    result = {**entry, "corner": corner["name"], "c_pf": c_f * 1e12, "macro": {**macro, "rc_ohm": rc_ohm},
-              "at_ideal_vtune": None, "tuned": None, "search_runs": runs, "failure": None,
-              "failure_kind": None}
     try:
         vtune, _ = predict.search(measure, f0_hz, vc2, vdd, predicted)
         predict.check_poles(readings[vtune], vtune, vc2)
@@ -351,16 +369,16 @@ def tune_point(template, cells, point, corner, unit_cap_pf, entry, folder):
     return result
 
 
-def _failed(entry, corner, reason, kind):
-    return {**entry, "corner": corner, "c_pf": None, "macro": None, "at_ideal_vtune": None,
-            "tuned": None, "search_runs": [], "failure": reason, "failure_kind": kind}
+def _failed(entry, corner, load_s, reason, kind):
+    return {**entry, "corner": corner, "c_pf": None, "bp_load_s": load_s, "macro": None, "rc_ohm": None,
+            "at_ideal_vtune": None, "tuned": None, "search_runs": [], "failure": reason, "failure_kind": kind}
 
 
 # ------------------------------------------------------------------------------
 # Study
 # ------------------------------------------------------------------------------
 
-def study(point_path, work, short=False, deck=DECK, cells=CELLS):
+def study(point_path, work, short=False, deck=DECK, cells=CELLS, tables=TABLES):
     point = read_point(point_path)
     try:
         cells = quadchar.netlists("schematic", {"schematic": (Path(cells), "make netlists")})
@@ -371,6 +389,12 @@ def study(point_path, work, short=False, deck=DECK, cells=CELLS):
         raise predict.PointError(f"missing bench {deck}")
     template = Path(deck).read_text()
     cells = list(cells.values())
+    try:
+        tables = gmid.Tables(tables)
+    except kit.KitError as error:
+        raise StudyError(str(error)) from None
+    loads = bp_loads(point, tables)
+    tables_shown = _shown(tables.folder)
     work = Path(work)
     corners = {name: point["corners"][name] for name in CORNERS}
     entries = study_points(short)
@@ -380,7 +404,7 @@ def study(point_path, work, short=False, deck=DECK, cells=CELLS):
 
     with ThreadPoolExecutor(max_workers=quadchar.workers()) as pool:
         try:
-            capacitors = {name: pool.submit(capacitor_run, template, cells, point, corner,
+            capacitors = {name: pool.submit(capacitor_run, template, cells, point, corner, loads[name],
                                             work / name / "capacitor")
                           for name, corner in corners.items()}
             units, jobs = {}, {}
@@ -394,14 +418,15 @@ def study(point_path, work, short=False, deck=DECK, cells=CELLS):
                     if isinstance(units[name], Exception):
                         continue
                     jobs[name, entry["name"]] = pool.submit(
-                        tune_point, template, cells, point, corner, units[name], entry,
+                        tune_point, template, cells, point, corner, loads[name], units[name], entry,
                         work / name / entry["name"])
             results = []
             for name in corners:
                 for entry in entries:
                     if isinstance(units[name], Exception):
                         error = units[name]
-                        results.append(_failed(entry, name, f"capacitor run: {error}", failure_kind(error)))
+                        results.append(_failed(entry, name, loads[name], f"capacitor run: {error}",
+                                               failure_kind(error)))
                     else:
                         results.append(jobs[name, entry["name"]].result())
         except BaseException:
@@ -418,18 +443,20 @@ def study(point_path, work, short=False, deck=DECK, cells=CELLS):
         "bench": f"benches/{Path(deck).name}",
         "form": "short" if short else "full",
         "point": {"path": _shown(point["path"]), "generated": point["generated"]},
+        "tables": tables_shown,
         "f0_hz": point["f0_hz"],
         "bias": point["bias"],
         "capacitor": point["capacitor"],
         "macro": {
+            "mapping": "lanbiquad.loopmodel.two_stage",
             "figures": {
                 "wt_hz": "gm1/(2*pi*Cc)",
-                "av2": "gm2*r2, without the quads at the output",
-                "a0": "gm1*r1*gm2*r2",
-                "p2_hz": "gm2*Cc/(2*pi*(c1*c2 + Cc*(c1 + c2)))",
-                "eps": "Rc*wt*C - 1 with the lead",
+                "av2": "gm2/(1/r2 + bp_load_s), the second-stage gain into the BP load",
+                "a0": "gm1*r1*av2",
+                "p2_hz": "gm2*Cc/(2*pi*(c1*c2t + Cc*(c1 + c2t))), c2t = c2 + the 1 pF pin load",
+                "eps": "Rc*2*pi*wt_hz*C - 1 with the lead",
             },
-            "fixed": {"cc_f": COMPENSATION_F, "c1_f": FIRST_STAGE_F, "c2_f": OUTPUT_F, "rz": "1/gm2",
+            "fixed": {"cc_f": COMPENSATION_F, "c1_f": FIRST_STAGE_F, "r2_ohm": OUTPUT_OHM, "rz": "1/gm2",
                       "rc_without_lead_ohm": LEAD_OFF_OHM, "common_mode_s": COMMON_MODE_S},
             "nominal": NOMINAL,
         },
@@ -446,6 +473,7 @@ def study(point_path, work, short=False, deck=DECK, cells=CELLS):
         "f0_shift": "f0 at predicted.<corner>.vtune_v against the target f0, in percent",
         "corners": {name: {**{key: corner[key] for key in ("process", "vdd", "temp", "cap")},
                            "predicted_vtune_v": corner["predicted"]["vtune_v"],
+                           "bp_load_s": loads[name],
                            "c_pf": None if isinstance(units[name], Exception)
                            else units[name] * point["capacitor"]["count"]}
                     for name, corner in corners.items()},
@@ -471,12 +499,14 @@ def summary(data):
     counts = data["counts"]
     lines = []
     for result in data["points"]:
-        if result["sweep"] not in ("nominal",) and data["form"] == "full":
+        if result["sweep"] != "nominal" and data["form"] == "full":
             continue
         tuned, ideal = result["tuned"] or {}, result["at_ideal_vtune"] or {}
         lines.append(
-            f"{result['corner']} {result['name']}: f0 shift {_figure(ideal.get('f0_shift_pct'), '{:+.3f} %')}, "
-            f"tuned VTUNE {_figure(tuned.get('vtune_v'), '{:.4f} V')}, Q {_figure(tuned.get('q'), '{:.3f}')}, "
+            f"{result['corner']} {result['name']}: "
+            f"f0 shift {_figure(ideal.get('f0_shift_pct'), '{:+.3f} %')}, "
+            f"tuned VTUNE {_figure(tuned.get('vtune_v'), '{:.4f} V')}, "
+            f"Q {_figure(tuned.get('q'), '{:.3f}')}, "
             f"gain {_figure(tuned.get('gain_db'), '{:+.3f} dB')}")
     lines.append(f"{counts['tuned']} of {counts['points']} points tuned, {counts['untuned']} untuned, "
                  f"{counts['failed_runs']} of them failed runs")
@@ -495,6 +525,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help=f"default {_shown(OUTPUT)}, {_shown(SHORT)} with --short")
     parser.add_argument("--short", action="store_true", help="a few points per corner")
     parser.add_argument("--cells", default=str(CELLS), help="folder of the quad netlists")
+    parser.add_argument("--tables", default=str(TABLES), help="folder of the gm/ID tables")
     parser.add_argument("--work", help="run folders (default: <output name>_runs beside the output)")
     args = parser.parse_args(argv)
 
@@ -502,7 +533,7 @@ def main(argv=None):
     work = Path(args.work) if args.work else output.parent / f"{output.stem}_runs"
     began = time.monotonic()
     try:
-        data = study(args.point, work, short=args.short, cells=args.cells)
+        data = study(args.point, work, short=args.short, cells=args.cells, tables=args.tables)
     except (predict.PredictionError, spice.SimulationError, OSError) as error:
         print(f"gbw_study: {error}", file=sys.stderr)
         return 2

@@ -11,7 +11,7 @@ import numpy
 import scipy.linalg
 import scipy.optimize
 
-from lanbiquad import equations, kit, predict, quadmodel
+from lanbiquad import equations, gmid, kit, predict, quadmodel
 
 POINT = predict.POINT
 
@@ -19,19 +19,19 @@ PIN_LOAD_F = 1e-12           # BP and LP pins, each side
 ROLES = {"G1": "czarnul_quad_q", "G2": "czarnul_quad_f0", "G3": "czarnul_quad_f0", "G4": "czarnul_quad_q"}
 
 # the sweeps of benches/filter_ideal.sp
-COARSE_DECADES   = (3, 8)
+COARSE_DECADES    = (3, 8)
 COARSE_PER_DECADE = 100
 FINE_STEP         = 5e-5     # of the fine sweep's start frequency
 FINE_MARGIN       = 2        # coarse steps beyond the band on either side
 
 # lead search, in units of 1/(wt*C)
 LEAD_BRACKET   = 4.0
-LEAD_TOLERANCE = 1e-5
+LEAD_TOLERANCE = 1e-4
 
-# stand-in of an ideal op-amp and the tolerance of the ideal limit
-IDEAL_A0         = 1e9
-IDEAL_LIMIT      = 1e-3
-UNSTABLE_MARGIN  = 1e-9      # real part of a pole against its magnitude
+# near-ideal macro and the tolerance of the ideal limit
+IDEAL_A0        = 1e9
+IDEAL_LIMIT     = 1e-3
+UNSTABLE_MARGIN = 1e-9       # real part of a pole against its magnitude
 
 TRACKING_ERRORS = (-0.2, -0.1, -0.04, 0.0, 0.04, 0.1, 0.2)
 
@@ -92,7 +92,7 @@ class TwoStage:
 
 @dataclass(frozen=True)
 class SinglePole:
-    """Op-amp of 1/A = 1/A0 + s/wt with a stiff output, that of architecture section 4.4.
+    """Op-amp of 1/A = 1/A0 + s/wt with a stiff output, as in section 4.4 of the lanbiquadsizer architecture.
 
     Either figure may be infinite, which turns its term off.
     """
@@ -154,8 +154,9 @@ def read_point(path=POINT):
     quads = json.loads(Path(path).read_text())["quads"]
     for cell in point["quads"]:
         roles = sorted(role for role, served in ROLES.items() if served == cell)
-        if sorted(quads[cell].get("roles", roles)) != roles:
-            raise LoopModelError(f"{path}: quad {cell} serves {quads[cell]['roles']}, the loop needs {roles}")
+        given = quads[cell].get("roles", roles)
+        if not isinstance(given, list) or sorted(str(role) for role in given) != roles:
+            raise LoopModelError(f"{path}: quad {cell} serves {given!r}, the loop needs {roles}")
     return point
 
 
@@ -197,12 +198,15 @@ class Corner:
         self.tables, self.point, self.name = tables, point, name
         corner = point["corners"][name]
         self.process, self.temp_c, self.vdd_v = corner["process"], corner["temp"], corner["vdd"]
-        self.c_f = point["capacitor"]["c_pf"] * 1e-12 * kit.cap_scale(f"cap_{corner['cap']}")
+        try:
+            self.c_f = point["capacitor"]["c_pf"] * 1e-12 * kit.cap_scale(f"cap_{corner['cap']}")
+        except kit.KitError as error:
+            raise LoopModelError(f"{name}: {error}") from None
         self.vc2_v = point["bias"]["vc2_v"]
         self.window_v = (self.vc2_v + predict.WINDOW_LOW_V, self.vdd_v)
         self.start_v = corner["predicted"]["vtune_v"]
         self.target_hz = point["f0_hz"]
-        self._quads = {}
+        self._quads, self._ideal_vc1 = {}, None
 
     def quad(self, cell, vc1):
         low, high = self.window_v
@@ -211,9 +215,12 @@ class Corner:
         key = (cell, vc1)
         if key not in self._quads:
             counts, bias = self.point["quads"][cell], self.point["bias"]
-            self._quads[key] = quadmodel.quad(self.tables, self.process, self.temp_c, self.point["unit"],
-                                              counts["parallel"], counts["series"], bias["vcm_v"],
-                                              bias["vc2_v"], vc1)
+            try:
+                self._quads[key] = quadmodel.quad(self.tables, self.process, self.temp_c, self.point["unit"],
+                                                  counts["parallel"], counts["series"], bias["vcm_v"],
+                                                  bias["vc2_v"], vc1)
+            except (quadmodel.QuadModelError, gmid.TableError) as error:
+                raise LoopModelError(f"{self.name}: {cell} at VC1 {vc1:.6f} V: {error}") from None
         return self._quads[key]
 
     def loop(self, vc1, rc_ohm=0.0):
@@ -222,13 +229,16 @@ class Corner:
 
     def ideal_vc1(self):
         """VC1 where the ideal loop has f0 = target, so G of the f0 quad = w0*C."""
-        corner, counts, bias = self.point["corners"][self.name], self.point["quads"][ROLES["G2"]], self.point["bias"]
-        try:
-            return quadmodel.tune_vc1(self.tables, self.process, self.temp_c, self.point["unit"],
-                                      counts["parallel"], counts["series"], bias["vcm_v"], bias["vc2_v"],
-                                      2 * math.pi * self.target_hz * self.c_f, corner["vdd"])
-        except quadmodel.QuadModelError as error:
-            raise LoopModelError(f"{self.name}: {error}") from None
+        if self._ideal_vc1 is None:
+            counts, bias = self.point["quads"][ROLES["G2"]], self.point["bias"]
+            try:
+                self._ideal_vc1 = quadmodel.tune_vc1(
+                    self.tables, self.process, self.temp_c, self.point["unit"], counts["parallel"],
+                    counts["series"], bias["vcm_v"], bias["vc2_v"], 2 * math.pi * self.target_hz * self.c_f,
+                    self.vdd_v)
+            except (quadmodel.QuadModelError, gmid.TableError) as error:
+                raise LoopModelError(f"{self.name}: {error}") from None
+        return self._ideal_vc1
 
 
 def corners(tables, point, names=None):
@@ -268,8 +278,9 @@ class _Network:
     def quad(self, drive, receive, quad, crossed=False):
         """The four triode devices of a quad in the differential mode.
 
-        Each terminal sees ga + gb, the transfer is ga - gb. A crossed quad is
-        driven from the opposite side, so its transfer changes sign.
+        Each terminal sees ga + gb, the transfer is ga - gb. G3 is crossed: the
+        P side of integrator 1 is fed from LPN, so its transfer changes sign
+        while both its terminals still see ga + gb.
         """
         transfer = -quad.g_s if crossed else quad.g_s
         self.add(receive, receive, quad.ga_s + quad.gb_s)
@@ -280,7 +291,8 @@ class _Network:
 
     def opamp(self, opamp, inverting, output, name):
         if isinstance(opamp, SinglePole):
-            # the output row holds the gain, (1/A0 + s/wt) * out + in = 0
+            # A stiff output takes any current, so its row holds the gain,
+            # (1/A0 + s/wt) * out + in = 0, in place of its current sum
             self.rows[self.node(output)] = ((inverting, 1.0, 0.0), (output, 1 / opamp.a0, 1 / opamp.wt_rad_s))
             return
         first = f"x_{name}"
@@ -307,8 +319,8 @@ class _Network:
 def network(loop, opamp):
     """G and C matrices, drive vector and node index of the half circuit.
 
-    The input is 1 V on each half, so the differential transfer is the half
-    circuit's node voltage.
+    The half circuit is driven with 1 V, so its node voltages are the
+    differential transfers.
     """
     if not isinstance(opamp, (TwoStage, SinglePole)):
         raise LoopModelError(f"unknown op-amp model {opamp!r}")
@@ -344,7 +356,8 @@ def response(loop, opamp, frequency_hz):
     s = 2j * math.pi * frequency
     matrix = g[None, :, :] + s[:, None, None] * c[None, :, :]
 
-    # Rows are scaled to their largest entry, since gm and 1/r1 differ by up to 1e12
+    # Rows are scaled to their largest entry, since the conductances of the
+    # near-ideal macro span about ten decades
     scale = numpy.max(numpy.abs(matrix), axis=2, keepdims=True)
     try:
         voltages = numpy.linalg.solve(matrix / scale, (drive[None, :, None] / scale))[:, :, 0]
@@ -413,7 +426,10 @@ def tune(corner, opamp, rc_ohm=0.0, target_hz=None):
 
     def measure(points):
         for vc1 in points:
-            readings[vc1] = peak(corner.loop(vc1, rc_ohm), opamp)
+            try:
+                readings[vc1] = peak(corner.loop(vc1, rc_ohm), opamp)
+            except LoopModelError as error:
+                raise LoopModelError(f"{corner.name}, VC1 {vc1:.6f} V: {error}") from None
         return [readings[vc1].f0_hz for vc1 in points]
 
     try:
@@ -424,10 +440,10 @@ def tune(corner, opamp, rc_ohm=0.0, target_hz=None):
     loop = corner.loop(vc1, rc_ohm)
     growing = unstable(loop, opamp)
     if len(growing):
-        worst = growing[numpy.argmax(growing.real)]
+        fastest = growing[numpy.argmax(growing.real)]
         raise LoopModelError(
             f"{corner.name}: the tuned loop at VC1 {vc1:.6f} V has a pole at "
-            f"{worst.real / (2 * math.pi):.4g} {worst.imag / (2 * math.pi):+.4g}j Hz")
+            f"{fastest.real / (2 * math.pi):.4g} {fastest.imag / (2 * math.pi):+.4g}j Hz")
     reading = readings[vc1]
     return Tuned(vc1_v=vc1, f0_hz=reading.f0_hz, q=reading.q, gain_db=reading.gain_db, loop=loop)
 
@@ -459,18 +475,23 @@ def lead_resistor(corner, opamp):
     first_order = 1 / (opamp.wt_rad_s * corner.c_f)
     target = ideal_q(corner)
 
+    # 1/Q is nearly linear in Rc, which the root search converges on in a few steps
+    tuned = {}
+
     def excess(rc):
-        return tune(corner, opamp, rc).q - target
+        if rc not in tuned:
+            tuned[rc] = tune(corner, opamp, rc)
+        return 1 / target - 1 / tuned[rc].q
 
     high = LEAD_BRACKET * first_order
     low_excess, high_excess = excess(0.0), excess(high)
     if not low_excess > 0 > high_excess:
         raise LoopModelError(
-            f"{corner.name}: Q less the ideal Q is {low_excess:+.4f} without the lead and {high_excess:+.4f} "
-            f"with Rc = {high:.4g} ohm, so no Rc in between gives the ideal Q {target:.4f}")
+            f"{corner.name}: 1/Q less 1/Q of the ideal loop is {-low_excess:+.5f} without the lead and "
+            f"{-high_excess:+.5f} with Rc = {high:.4g} ohm, so no Rc in between gives the ideal Q {target:.4f}")
     rc = scipy.optimize.brentq(excess, 0.0, high, xtol=LEAD_TOLERANCE * first_order)
-    tuned = tune(corner, opamp, rc)
-    return Lead(rc_ohm=rc, first_order_ohm=first_order, q_ideal=target, q=tuned.q, vc1_v=tuned.vc1_v)
+    excess(rc)
+    return Lead(rc_ohm=rc, first_order_ohm=first_order, q_ideal=target, q=tuned[rc].q, vc1_v=tuned[rc].vc1_v)
 
 
 def q_ratio_terms(corner, opamp, rc_ohm=0.0):
@@ -479,7 +500,7 @@ def q_ratio_terms(corner, opamp, rc_ohm=0.0):
     a0 is the op-amp's DC gain into the BP load with F at the virtual
     grounds, lag the single pole of wt = gm1/Cc, second_stage the macro
     without its A0 loss over the lag alone, lead the Rc with ideal op-amps,
-    all the whole macro with Rc.
+    all the whole macro with Rc. The terms add in 1/Q, not in Q.
     """
     target = ideal_q(corner)
     load = corner.loop(corner.ideal_vc1()).bp_load_s()

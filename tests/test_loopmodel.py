@@ -17,7 +17,7 @@ W0 = 2 * math.pi * 1e6
 Q_DESIGN = 10.0
 SUM_OVER_G = 2.2              # (G1 + G2 + G3 + G4)/G
 
-# hand calculation of architecture section 4.4
+# hand calculation of section 4.4 of the lanbiquadsizer architecture
 HAND_WT_OVER_W0 = 200
 HAND_A0         = 1e4
 HAND_Q          = 0.02
@@ -95,7 +95,7 @@ def test_single_pole_network_holds_the_gain_row(ideal_loop):
 
 
 # ------------------------------------------------------------------------------
-# Hand calculation, architecture section 4.4
+# Hand calculation, lanbiquadsizer architecture section 4.4
 # ------------------------------------------------------------------------------
 
 # Q = Q / (1 - 2*Q*w0*(1/wt - Rc*C) + 2.2*Q*F/A0). The f0 shift at the ideal
@@ -166,7 +166,9 @@ def test_q_ratio_terms(tt, study):
     assert set(terms) == {"a0", "lag", "second_stage", "lead", "all"}
     assert terms["a0"] < 1 < terms["lag"]
     assert terms["second_stage"] > 1 and terms["lead"] < 1
-    assert inside(terms["all"], terms["a0"] * terms["lag"] * terms["second_stage"] * terms["lead"], 0.1)
+    # each term adds to 1/Q
+    alone = (terms["a0"], terms["lag"] * terms["second_stage"], terms["lead"])
+    assert inside(terms["all"], 1 / (1 + sum(1 / ratio - 1 for ratio in alone)), 0.03)
 
 
 def test_tracking_error_falls_with_rc(tt, study):
