@@ -24,7 +24,7 @@ GBW_INPUTS := $(POINT) $(CELLS) $(TABLES) benches/gbw_study.sp lanbiquad/gbw_stu
               lanbiquad/predict.py lanbiquad/quadmodel.py lanbiquad/quadchar.py lanbiquad/spice.py
 FIGURES   := $(addprefix doc/figures/,gmid_nmos.png gmid_pmos.png triode.png quad_tuning.png quad_hd3.png)
 
-.PHONY: all setup lock tables point netlists layout extract quadchar predict gbw-short gbw-study figures check-rings test pytest signoff clean
+.PHONY: all setup lock tables point netlists layout extract quadchar predict gbw-short gbw-study figures gbw-figures check-rings test pytest signoff clean
 
 all: tables netlists layout quadchar predict gbw-short
 
@@ -129,6 +129,10 @@ gbw-study: $(GBW_STUDY)
 
 $(GBW_STUDY): $(GBW_INPUTS)
 	$(PYTHON) -m lanbiquad.gbw_study $(POINT) -o $@
+
+# Plots of the gain-bandwidth datasheet, committed, so not part of all
+gbw-figures: $(GBW_STUDY) lanbiquad/gbw_figures.py lanbiquad/figures.py
+	$(PYTHON) -m lanbiquad.gbw_figures -o doc/figures
 
 # Plots of the characterisation datasheet, committed, so not part of all
 figures: $(FIGURES)

@@ -352,6 +352,34 @@ The figures in the failing cases are those of the review. The plan now makes Rb
 and Rc of rppd units, which is the fix of DR-17 and DR-19, but no simulation of
 the project shows it yet.
 
+3.1 Loop model and study bench
+------------------------------
+
+The loop model lanbiquad.loopmodel and the study bench of the filter with a
+two-stage Miller macro (datasheet Gain-bandwidth study) name DR-3 and DR-14
+to DR-16 as listed below. The tests are in tests/test_loopmodel.py and
+tests/test_gbw_study.py.
+
+========  =============================================================  ==============================================
+Finding   Test                                                           Result
+========  =============================================================  ==============================================
+DR-3      ``test_model_agrees_with_bench_where_q_ratio_is_below_limit``  the model's Q after tuning within 3 % of the
+                                                                         bench's at tt, ss and ff
+DR-14     ``test_ideal_limit_meets_finite_gain_with_f``                  the model meets the finite-gain form with F
+DR-15     ``test_q_ratio_against_hand_calculation``,                     Q with and without the lead against the
+          ``test_tracking_error_falls_with_rc``                          hand form of architecture section 4.4, and Q
+                                                                         against the tracking error of Rc
+DR-16     ``test_loaded_integrator_needs_more_lead``,                    the loaded two-stage integrator needs a
+          ``test_model_agrees_with_bench_where_q_ratio_is_below_limit``  larger Rc than 1/(wt*C), and the model meets
+                                                                         the two-stage macro in the filter
+========  =============================================================  ==============================================
+
+Over every tuned point of the full sweep (``make gbw-study``) whose Q ratio
+is below 1.5, 142 of them, the model meets the bench within 0.53 % in Q,
+0.54 % in BP gain and 0.04 % in f0 at the ideal VTUNE, at commit 83f4214. The
+findings stay open until the op-amp requirement is part of the sizer and the
+transistor op-amp of issue 12 is measured.
+
 4 Findings of the quad probe
 ============================
 

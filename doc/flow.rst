@@ -7,7 +7,7 @@ Flow
 
 The flow turns design/biquad.toml into the cell netlists and layouts and then
 judges them. Every stage is a Makefile target, and ``make`` runs the set-up
-and the next seven. The stages that exist so far are listed in the table
+and the next eight. The stages that exist so far are listed in the table
 below.
 
 =========  ======================  ================================  =========================================
@@ -25,6 +25,8 @@ Quads      ``make quadchar``       netlists, extracted netlists,     build/quad/
                                    benches/quad_char.sp
 Predict    ``make predict``        design point, netlists,           build/design/prediction.json
                                    benches/filter_ideal.sp
+GBW        ``make gbw-short``      design point, netlists, tables,   build/gbw/short.json (``make gbw-study``: build/gbw/study.json,
+                                   benches/gbw_study.sp              outside CI)
 Rings      ``make check-rings``    built GDS                         verdict per cell, fails on a fault  
 Tests      ``make pytest``         package, tests/cases, cells       pytest report
 Sign-off   ``make signoff``        signoff/biquad.toml, benches,     build/signoff/biquad/report.json
@@ -33,7 +35,8 @@ Sign-off   ``make signoff``        signoff/biquad.toml, benches,     build/signo
 
 The gm/ID tables and the quad bench are described in the datasheet Device and
 quad characterisation, the sizer and the prediction bench in the datasheet
-Sizer. The Extract stage runs ``signoff extract``, so the quad
+Sizer, and the study of the two-stage op-amp macro in the datasheet
+Gain-bandwidth study. The Extract stage runs ``signoff extract``, so the quad
 bench reads the same extracted netlists as signoff's own benches.
 
 ``make test`` runs Tests and then Sign-off. The netlists are committed and are

@@ -249,11 +249,11 @@ def _figure(width, height):
     return figure
 
 
-def _png(figure, description):
+def _png(figure, description, stamp=STAMP, command=COMMAND):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=DPI, metadata={
-        "Software": STAMP,
-        "Description": f"{description}. {STAMP} ({COMMAND}).",
+        "Software": stamp,
+        "Description": f"{description}. {stamp} ({command}).",
     })
 
     # A palette of 256 colours keeps the anti-aliased line figures at about a

@@ -33,7 +33,7 @@ missing or holds other versions, and leave the stamp build/setup.stamp, so a
 fresh machine needs no other step. `make setup` runs only that set-up. `make lock` copies the locked
 specification from the shared folder beside the project. `make check-rings` runs the own guard-ring check on
 the built layouts. `make figures` draws the plots of the characterisation
-datasheet into doc/figures/ from the built tables and quad bench. `python3.11 -m lanbiquad size design/biquad.toml` prints the design point as a table and writes it. `.ci/run` is the CI entry and runs both commands.
+datasheet into doc/figures/ from the built tables and quad bench. `python3.11 -m lanbiquad size design/biquad.toml` prints the design point as a table and writes it. `make gbw-study` runs the full sweep of the gain-bandwidth study (the short form is part of `make`), and `make gbw-figures` draws its plots into doc/figures/. `.ci/run` is the CI entry and runs both commands.
 
 ## 2 Sign-off
 
@@ -72,5 +72,5 @@ says so in one line on the console and in the header of each netlist.
 | cells/ | generated schematics (committed, written by lanbiquad.cells.hdl21) |
 | benches/ | ngspice decks, those that signoff runs at every corner on the extracted cells and the quad bench that `make quadchar` runs |
 | signoff/ | biquad.toml, the locked biquad.limits.toml, pending |
-| doc/ | design review table, flow and step times, the sizer, device and quad characterisation with its figures |
+| doc/ | design review table, flow and step times, the sizer, the gain-bandwidth study, device and quad characterisation with their figures |
 | tests/ | pytest, tests/cases (own inputs), tests/faults (planted bugs) |
