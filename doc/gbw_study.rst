@@ -94,26 +94,30 @@ drawn in every sweep at its own value.
 .. figure:: figures/gbw_wt.png
 
    f0 shift and Q ratio against gm1/(Cc*w0). Drawn by ``python3.11 -m
-   lanbiquad.gbw_figures -o doc/figures`` from build/gbw/study.json at commit
-   83f4214.
+   lanbiquad.gbw_figures -o doc/figures`` at commit 2a59a2c, from build/gbw/study.json
+   written by ``python3.11 -m lanbiquad.gbw_study`` with the
+   code of commit 83f4214.
 
 .. figure:: figures/gbw_av2.png
 
    f0 shift and Q ratio against Av2 into the BP load. Drawn by ``python3.11
-   -m lanbiquad.gbw_figures -o doc/figures`` from build/gbw/study.json at
-   commit 83f4214.
+   -m lanbiquad.gbw_figures -o doc/figures`` at commit 2a59a2c, from build/gbw/study.json
+   written by ``python3.11 -m lanbiquad.gbw_study`` with the
+   code of commit 83f4214.
 
 .. figure:: figures/gbw_a0.png
 
    f0 shift and Q ratio against A0. Drawn by ``python3.11 -m
-   lanbiquad.gbw_figures -o doc/figures`` from build/gbw/study.json at commit
-   83f4214.
+   lanbiquad.gbw_figures -o doc/figures`` at commit 2a59a2c, from build/gbw/study.json
+   written by ``python3.11 -m lanbiquad.gbw_study`` with the
+   code of commit 83f4214.
 
 .. figure:: figures/gbw_eps.png
 
    f0 shift and Q ratio against the tracking error eps of Rc, with the lead.
-   Drawn by ``python3.11 -m lanbiquad.gbw_figures -o doc/figures`` from
-   build/gbw/study.json at commit 83f4214.
+   Drawn by ``python3.11 -m lanbiquad.gbw_figures -o doc/figures`` at commit
+   2a59a2c, from build/gbw/study.json written by ``python3.11 -m
+   lanbiquad.gbw_study`` with the code of commit 83f4214.
 
 The f0 shift is set mostly by wt and hardly changes with the lead. At tt,
 Av2 moves it between -4.8 % and -6.0 % and A0 between -5.4 % and -7.1 %.
@@ -124,9 +128,10 @@ Without the lead, Q rises steeply as wt falls and as Av2 or A0 rise. The lead of
 ===============
 
 The table below gives the nominal macro at each corner, bench against model,
-from ``python3.11 -m lanbiquad.gbw_figures -o doc/figures --summary`` on
-build/gbw/study.json at commit 83f4214. The f0 shift is read at the ideal
-VTUNE, Q and the BP peak gain after tuning.
+from ``python3.11 -m lanbiquad.gbw_figures -o doc/figures --summary`` at
+commit 2a59a2c, on build/gbw/study.json written by ``python3.11 -m
+lanbiquad.gbw_study`` with the code of commit 83f4214. The f0 shift is read at
+the ideal VTUNE, Q and the BP peak gain after tuning.
 
 ======  =====  =========  ======  ======  =========  =========  ========  ========
 Corner  Lead   Rc         Q       Q       Gain       Gain       f0 shift  f0 shift
