@@ -204,7 +204,7 @@ metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      
 
 The table below gives the measured time of each step of CI, on two cores of
 this machine (``taskset -c 0,1 make TARGET`` in a clean clone, commit
-8aab7eb), and of the whole ``.ci/run`` under the same limit with an empty
+ce0660b), and of the whole ``.ci/run`` under the same limit with an empty
 HOME. The steps were run one after the other, starting from ``make clean``.
 ``make setup`` found .venv-hdl21 already made by the ``.ci/run`` before it,
 which created the venv from nothing.
@@ -212,18 +212,22 @@ which created the venv from nothing.
 ==================  ==========
 Step                Time
 ==================  ==========
-make setup          1.3 s
-make tables         35.6 s
-make point          6.1 s
-make netlists       1.0 s
-make layout         0.5 s
-make extract        1.3 s
-make quadchar       77.9 s
-make predict        55.6 s
-make pytest         106.8 s
-make signoff        48.9 s
-bash .ci/run        306.9 s
+make setup          1.5 s
+make tables         41.6 s
+make point          7.8 s
+make netlists       1.1 s
+make layout         0.6 s
+make extract        1.7 s
+make quadchar       87.0 s
+make predict        63.7 s
+make gbw-short      21.7 s
+make pytest         126.7 s
+make signoff        44.6 s
+bash .ci/run        455.6 s
 ==================  ==========
+
+The full sweep ``make gbw-study`` is not part of CI. It took 122 s with 8
+workers on this machine, about 15 minutes of processor time.
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so
 they include a build step that does nothing. ``make tables`` holds the gm/ID
