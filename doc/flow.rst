@@ -226,8 +226,9 @@ make signoff        44.6 s
 bash .ci/run        455.6 s
 ==================  ==========
 
-The full sweep ``make gbw-study`` is not part of CI. It took 122 s with 8
-workers on this machine, about 15 minutes of processor time.
+The full sweep ``make gbw-study`` is not part of CI. Its command,
+``python3.11 -m lanbiquad.gbw_study``, took 122 s with 8 workers on this
+machine with the code of commit 83f4214, about 15 minutes of processor time.
 
 ``make pytest`` and ``make signoff`` also check that the build is current, so
 they include a build step that does nothing. ``make tables`` holds the gm/ID
