@@ -648,14 +648,15 @@ def characterise(work, target=POINT, deck=DECK):
             "vc2_minus_vcm_v": offsets,
             "floor_margin_db": FLOOR_MARGIN_DB,
         },
-        "netlists": {kind: {cell: _shown(path) for cell, path in paths.items()}
+        "netlists": {kind: {cell: shown(path) for cell, path in paths.items()}
                      for kind, paths in files.items()},
         "results": results,
         "worst_hd3_corner": worst_corners(results, list(corners)),
     }
 
 
-def _shown(path):
+def shown(path):
+    """A path as the files of the project name it, from the root of the checkout."""
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
