@@ -391,8 +391,8 @@ state and its pending row.
        phase margin of the op-amp benches at tt, ss and ff, and Rc*C*wt at
        every corner (issue 12). Rb of opamp_bias is 6 rppd units, 6.0 kOhm
        at tt. The op bench gives 1.25 mA to 1.44 mA at 3.3 V and the loop
-       probe 99.0 deg to 100.6 deg at tt, ss and ff with the Rc of 60.6 Ohm
-       set on the filter. With that Rc and gm1 taken as four times the gm of
+       probe, split at the output devices' drains, 99.0 deg to 100.6 deg at
+       tt, ss and ff with the Rc of 60.6 Ohm set on the filter. With that Rc and gm1 taken as four times the gm of
        PA on the lead bench, Rc*C*gm1/Cc is 1.94 at tt, 1.86 at ss and 2.03
        at ff (datasheet Op-amp and bias cell, sections 4.2 and 5.2). The
        crossings are not run.
@@ -609,3 +609,22 @@ in this change.
      - .ci/run on a clean clone, which calls only ``make`` and ``make test``
        after its tool checks.
      - closed in this change
+
+5 Findings of the filter assembly
+=================================
+
+A filter assembled from the shipped cells (issue 25) showed the document
+fault below. Its figures are not the project's and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 72 20
+
+   * - Finding
+     - Fault and correction
+     - State
+   * - A1
+     - The datasheets stated dynamic range, the sizer's f0 prediction, the
+       loop margins, the Q spread and the input drive beyond what the shipped
+       cells give. Each statement now names its condition.
+     - closed; misses in signoff/pending

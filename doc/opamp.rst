@@ -342,9 +342,10 @@ benches/opamp_ol.sp       Two op-amps with the bias cell, one into the BP and on
 lanbiquad.loopprobe       One integrator loop from benches/opamp_loop.sp.in, with
                           C of 55 MIM units and Rc from each output to the opposite
                           input and the quads' conductance at both ends as
-                          resistors to VCM. Tian probes are spliced in at the output
-                          devices and driven in antiphase and in phase, which gives
-                          the differential and common-mode phase margin.
+                          resistors to VCM. Tian probes are spliced in at the drains
+                          of the output devices and driven in antiphase and in phase,
+                          which gives the differential and common-mode margins of
+                          that split (section 5.4).
 benches/opamp_lead.sp     The Tow-Thomas loop with two op-amps, the bias cell, the
                           transistor quads, C and Rc. VTUNE is tuned to 1 MHz by the
                           search of the prediction check (datasheet Sizer,
@@ -374,35 +375,37 @@ read from the run logs of the benches. The supply row is measured at 3.3 V
 at all three corners, and the supply current at the corner's VDD is given
 below it.
 
-=================================  ==========  ==========  ==========  ================  ======
-Figure                             tt          ss          ff          Row               State
-=================================  ==========  ==========  ==========  ================  ======
-A0 into the BP load                7870        5242        13215       at least 4856     met
-A0 into the LP load                8609        5738        14455
-Unity-gain frequency, BP load      63.4 MHz    48.6 MHz    83.6 MHz
-Open-loop phase margin             81.9 deg    84.2 deg    78.5 deg
-Second pole                        190.7 MHz   180.8 MHz   203.5 MHz   at least 60 MHz   met
-Differential loop margin           99.7 deg    99.0 deg    100.6 deg   at least 60 deg   met
-Differential loop crossing         172.7 MHz   161.3 MHz   177.5 MHz
-Common-mode loop margin            129.3 deg   135.6 deg   120.3 deg   at least 60 deg   met
-Common-mode loop crossing          34.4 MHz    36.1 MHz    31.3 MHz
-Lead bench f0                      1.000 MHz   1.000 MHz   1.000 MHz   0.99 to 1.01 MHz  met
-Lead bench Q                       9.997       10.092      10.016      9.6 to 10.4       met
-Lead bench BP peak gain            -0.016 dB   +0.068 dB   -0.047 dB   -0.1 to +0.1 dB   met
-Lead bench VTUNE                   2.537 V     2.921 V     2.258 V
-Lead bench VC2                     2.081 V     2.161 V     1.997 V
-Lead bench gm*Rb of PA             0.871       0.838       0.912
-Swing gain error, 1 Vpp            +0.032 %    +0.038 %    +0.027 %    within 10 %       met
-Swing gain error, 2 Vpp            +0.085 %    +0.095 %    +0.079 %    within 10 %       met
-Swing common-mode error, 1 Vpp     4.36 mV     1.27 mV     12.69 mV
-Swing common-mode error, 2 Vpp     6.19 mV     1.21 mV     20.26 mV
-Swing common-mode error, larger    6.19 mV     1.27 mV     20.26 mV    at most 20 mV     missed
-Supply current at 3.3 V            1.376 mA    1.436 mA    1.252 mA    at most 1.6 mA    met
-Supply current at the corner VDD   1.376 mA    1.359 mA    1.349 mA
-Output common-mode error           3.82 mV     1.40 mV     11.30 mV    at most 20 mV     met
-Start-up time after the ramp       0 us        0 us        0 us        at most 20 us     met
-=================================  ==========  ==========  ==========  ================  ======
+===================================  ==========  ==========  ==========  ================  ======
+Figure                               tt          ss          ff          Row               State
+===================================  ==========  ==========  ==========  ================  ======
+A0 into the BP load                  7870        5242        13215       at least 4856     met
+A0 into the LP load                  8609        5738        14455
+Unity-gain frequency, BP load        63.4 MHz    48.6 MHz    83.6 MHz
+Open-loop phase margin               81.9 deg    84.2 deg    78.5 deg
+Second pole                          190.7 MHz   180.8 MHz   203.5 MHz   at least 60 MHz   met
+Differential margin, drain split     99.7 deg    99.0 deg    100.6 deg   at least 60 deg   met
+Differential crossing, drain split   172.7 MHz   161.3 MHz   177.5 MHz
+Common-mode margin, drain split      129.3 deg   135.6 deg   120.3 deg   at least 60 deg   met
+Common-mode crossing, drain split    34.4 MHz    36.1 MHz    31.3 MHz
+Lead bench f0                        1.000 MHz   1.000 MHz   1.000 MHz   0.99 to 1.01 MHz  met
+Lead bench Q                         9.997       10.092      10.016      9.6 to 10.4       met
+Lead bench BP peak gain              -0.016 dB   +0.068 dB   -0.047 dB   -0.1 to +0.1 dB   met
+Lead bench VTUNE                     2.537 V     2.921 V     2.258 V
+Lead bench VC2                       2.081 V     2.161 V     1.997 V
+Lead bench gm*Rb of PA               0.871       0.838       0.912
+Swing gain error, 1 Vpp              +0.032 %    +0.038 %    +0.027 %    within 10 %       met
+Swing gain error, 2 Vpp              +0.085 %    +0.095 %    +0.079 %    within 10 %       met
+Swing common-mode error, 1 Vpp       4.36 mV     1.27 mV     12.69 mV
+Swing common-mode error, 2 Vpp       6.19 mV     1.21 mV     20.26 mV
+Swing common-mode error, larger      6.19 mV     1.27 mV     20.26 mV    at most 20 mV     missed
+Supply current at 3.3 V              1.376 mA    1.436 mA    1.252 mA    at most 1.6 mA    met
+Supply current at the corner VDD     1.376 mA    1.359 mA    1.349 mA
+Output common-mode error             3.82 mV     1.40 mV     11.30 mV    at most 20 mV     met
+Start-up time after the ramp         0 us        0 us        0 us        at most 20 us     met
+===================================  ==========  ==========  ==========  ================  ======
 
+The rows marked drain split are read with each output split at the drains
+of its output devices, which also opens the local Miller loop (section 5.4).
 Every op-amp row is met except opamp_swing_vocm, which misses its 20 mV at
 ff by 0.26 mV. At ff the output common mode lies 11.3 mV below VCM at the
 operating point, and the 2 Vpp tone moves it about 9 mV further (section 5.5).
@@ -456,7 +459,7 @@ gm1, sizer                           580.9 uS
 gm1/Cc, sizer                        92.4 MHz
 gm*Rb of PA, lead bench              0.871         0.838         0.912
 Phase margin, loop model             77.1 deg      77.8 deg      77.3 deg
-Phase margin, probe                  99.7 deg      99.0 deg      100.6 deg
+Phase margin, probe, drain split     99.7 deg      99.0 deg      100.6 deg
 Supply, requirement estimate         1.26 mA       1.16 mA       1.40 mA
 Supply, sizer                        1.291 mA
 Supply, bench at 3.3 V               1.376 mA      1.436 mA      1.252 mA
@@ -524,7 +527,9 @@ The probe breaks the loop at the output devices, which also breaks the local
 Miller loop through Cc and the nulling device, and crosses at 161 MHz to
 178 MHz with 99.0 deg to 100.6 deg. The two are different quantities and are
 not held against each other. The rows opamp_pm and opamp_pm_cm hold the
-probe's margins, measured with Rc of 60.61 Ohm.
+probe's margins, measured with Rc of 60.61 Ohm. The margin of the integrator
+loop with the Miller loop closed, and that of the common-mode feedback loop,
+are not measured by these benches (design review DR-20 and DR-21).
 
 5.5 Output common mode during the swing
 ---------------------------------------
@@ -577,8 +582,9 @@ The items below stay open after the benches of section 4.
   tt, 2.161 V at ss and 1.997 V at ff against the sizer's fixed 2.08 V. At
   ss the bench tunes to VTUNE = 2.921 V, so VTUNE - VC2 = 0.759 V uses 91 % of
   the room between VC2 and 3.0 V, above the 80 % of the window rule
-  (datasheet Sizer, section 2.2). The sizer's window and THD estimates take
-  VC2 = 2.08 V at every corner.
+  (datasheet Sizer, section 2.2). The sizer's window and THD estimates and
+  its predicted VTUNE take VC2 = 2.08 V at every corner (datasheet Sizer,
+  section 4).
 - The crossings of the design point other than slow cold are not run on the
   op-amp benches.
 - No layout of opamp_fd or opamp_bias exists, so their drc, lvs and pex items

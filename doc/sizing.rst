@@ -23,8 +23,8 @@ resistor Rc in series with each integrating capacitor (section 2.7). The lead
 is chosen so that the BP peak gains of tt, ss and ff with the op-amps centre
 on 0 dB. The Q ratio of architecture section 4.4 is therefore taken as 1, so
 Q_design equals the target Q. Noise, F and THD are predicted with ideal
-op-amps, and the op-amp's share of the noise is a fixed 30 % of the quads'
-noise power until the op-amp is sized.
+op-amps, and the noise of the op-amps is taken as a fixed 30 % of the quads'
+noise power, which the sized op-amps far exceed (section 3).
 
 2 Method
 ========
@@ -68,6 +68,11 @@ the 5 nm grid for which that conductance is reached within 79 % of the room
 at every corner and crossing. The rule binds at ss, where VC1 - VC2 with the
 op-amps uses 78.9 % of the room (DR-1). F is then highest at ff, 4.51.
 
+The input quad G4 loads each side of the source with its terminal
+conductance F*G4, so the source resistance divides the input. INP and INN
+must therefore be driven differentially around VCM from at most 100 Ohm per
+side. From 1 kOhm per side the BP peak gain fails row gain at ff.
+
 2.3 Capacitors
 --------------
 
@@ -88,12 +93,15 @@ cap_wcs and cap_bcs are read from cornerCAP.lib.
 2.4 Mismatch
 ------------
 
-The Q spread comes from the VT, mobility, W and L mismatch of the kit's hv
-nmos model, for each quad's differential conductance and then for
-Q = sqrt(G2*G3*C1/C2)/G1. Tuning with the common VTUNE does not remove a ratio
-error. The spread is largest at ff, where VC1 - VC2 is smallest, and is 2.73 %
-at 3 sigma against the 3 % of architecture section 4.3. A design above the
-bound doubles both quads' parallel counts, up to three times.
+The sizer's Q spread is that of the quads. It comes from the VT, mobility,
+W and L mismatch of the kit's hv nmos model, for each quad's differential
+conductance and then for Q = sqrt(G2*G3*C1/C2)/G1 with C1/C2 exact. Tuning
+with the common VTUNE does not remove a ratio error. The spread of the quads
+is largest at ff, where VC1 - VC2 is smallest, and is 2.73 % at 3 sigma
+against the 3 % of architecture section 4.3. A design above the bound doubles
+both quads' parallel counts, up to three times. The mismatch of the
+capacitors and of the op-amps widens the Q spread of the filter beyond that
+of the quads.
 
 2.5 THD estimate
 ----------------
@@ -204,8 +212,8 @@ sizer ends with an error and writes nothing.
 3 Design point
 ==============
 
-The table below gives the design point of design/biquad.toml as the text
-report of the sizer gives it, from
+The table below gives the design point of design/biquad.toml from the text
+report of
 ``python3.11 -m lanbiquad size design/biquad.toml -o build/design/biquad.json``
 (``make point``) with the code of commit 4a27a6f.
 
@@ -221,15 +229,22 @@ C1 = C2                            55 x cap_cmim 25.77 um x 25.77 um, 55.01 pF a
 Lead                               Rc*C*wt 1.4850, Rc/Rb = 1/50, Rc 47.7 Ohm and Rb
                                    2387 Ohm at tt
 THD margin                         7.5 dB at 1 Vpp, -7.9 dB at 2 Vpp (stretch row)
-Q spread, 3 sigma                  2.73 % (ff)
+Q spread of the quads, 3 sigma     2.73 % (ff)
 Output-current floor               1.51 mA (ff), budget 2.0 mA
 =================================  ====================================================
 
 The corner table of the same run follows. VC1 is the tuned VTUNE with ideal
 op-amps, and the column VC1, op-amps gives the tuned VTUNE with the macro and
 the lead. Window is the share of the room between VC2 and the lower of VDD
-and 3.0 V that VC1 - VC2 uses with the op-amps. THD is estimated at the three corners of the
-specification only.
+and 3.0 V that VC1 - VC2 uses with the op-amps. THD is estimated at the three
+corners of the specification only.
+
+The dr column takes the op-amps' noise as the fixed share of section 1, so
+it is not the dynamic range of the filter. The filter built from the sized
+op-amps misses row dr at every corner, because its op-amps carry most of the
+noise (design review DR-22). No bench of the project measures the noise of
+that filter yet, and the prediction bench of section 4 has noiseless
+op-amps.
 
 =================  ===  =====  =====  ========  =======  =========  ============  ======  ====  =======  =========
 Point              MOS  Temp   VDD    C         VC1      VC1 - VC2  VC1, op-amps  Window  F     dr       THD
@@ -249,7 +264,8 @@ fast MOS, large C  ff   -40 C  3.6 V  60.52 pF  2.375 V  0.295 V    2.393 V     
 The bench benches/filter_ideal.sp (``make predict``, run by
 lanbiquad.predict) is the filter schematic with the sized quad cells, the MIM
 arrays of the design point and a bench-only ideal fully differential op-amp
-(differential gain 1e6, output common mode at VCM, noiseless). At each corner
+(differential gain 1e6, output common mode at VCM, noiseless). VCM and VC2 are
+ideal sources at the sizer's 0.75 V and 2.08 V. At each corner
 it measures f0 at the predicted VTUNE, then tunes f0 by the search of
 architecture section 8 (bracket check, six secant steps from the predicted
 VTUNE, bounded to V(VC2) + 10 mV to VDD, left-half-plane check) and measures
@@ -271,16 +287,19 @@ ff      1.00036 MHz  2.3219 V     10.001  +0.001 dB  113.8 uV  113.6 uV      -60
 ======  ===========  ===========  ======  =========  ========  ============  =========  ==========
 
 f0 at the predicted VTUNE is within 0.04 % of 1 MHz and Q within 0.05 % of the
-predicted 10, against the 3 % of the check. The THD estimate is 3.2 dB to
-3.4 dB above the simulated HD3, so it errs on the safe side. At 2 Vpp the
-filter gives -44.5 dBc (tt) and -52.5 dBc (ss), and at ff the BP output does
-not reach 2 Vpp at 1 MHz within three times the input that 0 dB of gain would
-need. f0 falls as the swing grows, because the large-signal conductance of the
-quads drops, so the 1 MHz tone lies below the peak of the detuned filter. The
-BP output over the input at the tone is -0.17 dB (tt), -0.08 dB (ss) and
--0.37 dB (ff) at 1 Vpp and -5.8 dB (tt) and -2.6 dB (ss) at 2 Vpp. The ff
-case is the strict xfail ``lanbiquad:misses:bp_2vpp_ff`` of
-tests/test_predict.py.
+predicted 10, against the 3 % of the check. This holds only with VC2 held at
+2.08 V, which the sizer takes at every corner. The VC2 of opamp_bias moves
+over the corners (datasheet Op-amp and bias cell, section 6), and with VC2
+from opamp_bias, f0 at the predicted VTUNE misses the 3 % at ss and ff. The
+THD estimate is 3.2 dB to 3.4 dB above the simulated HD3, so it errs on the
+safe side. At 2 Vpp the filter gives -44.5 dBc (tt) and -52.5 dBc (ss), and at
+ff the BP output does not reach 2 Vpp at 1 MHz within three times the input
+that 0 dB of gain would need. f0 falls as the swing grows, because the
+large-signal conductance of the quads drops, so the 1 MHz tone lies below the
+peak of the detuned filter. The BP output over the input at the tone is
+-0.17 dB (tt), -0.08 dB (ss) and -0.37 dB (ff) at 1 Vpp and -5.8 dB (tt) and
+-2.6 dB (ss) at 2 Vpp. The ff case is the strict xfail
+``lanbiquad:misses:bp_2vpp_ff`` of tests/test_predict.py.
 
 5 Tests
 =======
@@ -310,7 +329,7 @@ Window with op-amps   ``test_window_used_comes_from_the_opamp_tuning``     windo
 Quad HD3              tests/test_quadhd3.py                                the quad bench within 1 dB, at tt and 1 Vpp the
                                                                            strict xfail
                                                                            ``lanbiquad:misses:hd3_table_length``
-Q spread              tests/test_budgets.py                                a 40-sample Monte Carlo of czarnul_quad_q
+Q spread, quads       tests/test_budgets.py                                a 40-sample Monte Carlo of czarnul_quad_q
 Op-amp requirement    tests/test_requirement.py,                           minimum A0 against 2.2*Q*F/a0_loss, supply
                       tests/test_loopmodel.py                              and peak currents by hand, tracking against
                                                                            2*Q*(w0/wt)*(Rc*C*wt)*eps, phase margin of

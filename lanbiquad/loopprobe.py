@@ -1,5 +1,5 @@
 # ==============================================================================
-# loopprobe.py   Tian loop-gain probe of the op-amp's integrator loop
+# loopprobe.py   Tian loop-gain probes at the op-amp's output drains
 # ==============================================================================
 
 import argparse
