@@ -210,29 +210,34 @@ metal_spacing_cut        one Metal2 gap of the built czarnul_quad_q cut to      
 ============
 
 The table below gives the time of each step of one ``.ci/run`` on a clean
-clone at commit 32fb692, on two cores of this machine (``taskset -c 0,1 env
-HOME=$(mktemp -d) bash .ci/run``), which created .venv-hdl21 from nothing.
+clone at commit 5db2eb0, on two cores of this machine (``taskset -c 0,1 env
+HOME=/tmp/ci_home bash .ci/run`` with a new, empty /tmp/ci_home), which
+created .venv-hdl21 from nothing.
 The build steps are read from the times at which each step wrote its last
 file, pytest from its own report and signoff as the rest of the test stage.
 The row netlists, extract holds ``make netlists``, ``make layout`` and ``make
-extract``.
-Other work ran on the machine's other cores during the run.
+extract``. No other work ran on the machine during the run. The column
+32fb692 gives the run of that commit, made while other work ran on the
+machine's other cores. The two commits differ in documents and comments
+only, yet every step took 1.2 to 2.4 times as long in the later run, so the
+speed of the machine varies by that much between runs. The later run left
+789 s of the CI budget below.
 
-==================  ==========
-Step                Time
-==================  ==========
-make setup          22 s
-make tables         46 s
-make point          72 s
-netlists, extract   3 s
-make quadchar       92 s
-make predict        56 s
-make gbw-short      29 s
-make lead           694 s
-make pytest         350 s
-make signoff        462 s
-bash .ci/run        1826 s
-==================  ==========
+==================  ==========  ==========
+Step                5db2eb0     32fb692
+==================  ==========  ==========
+make setup          52 s        22 s
+make tables         71 s        46 s
+make point          104 s       72 s
+netlists, extract   6 s         3 s
+make quadchar       124 s       92 s
+make predict        86 s        56 s
+make gbw-short      49 s        29 s
+make lead           1165 s      694 s
+make pytest         578 s       350 s
+make signoff        576 s       462 s
+bash .ci/run        2811 s      1826 s
+==================  ==========  ==========
 
 The full sweep ``make gbw-study`` is not part of CI. Its command,
 ``python3.11 -m lanbiquad.gbw_study``, took 182 s with 8 workers on this
